@@ -1,0 +1,2 @@
+.subckt zardi_bias vdd vss
+.ends zardi_bias

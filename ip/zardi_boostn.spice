@@ -1,0 +1,2 @@
+.subckt zardi_boostn vdd vss
+.ends zardi_boostn

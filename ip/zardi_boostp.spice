@@ -1,0 +1,2 @@
+.subckt zardi_boostp vdd vss
+.ends zardi_boostp

@@ -1,0 +1,2 @@
+.subckt zardi_cmfb vdd vss
+.ends zardi_cmfb

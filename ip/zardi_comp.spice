@@ -1,0 +1,2 @@
+.subckt zardi_comp vdd vss
+.ends zardi_comp

@@ -1,0 +1,2 @@
+.subckt zardi_dac vdd vss
+.ends zardi_dac

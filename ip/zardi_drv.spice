@@ -1,0 +1,2 @@
+.subckt zardi_drv vdd vss
+.ends zardi_drv

@@ -1,0 +1,2 @@
+.subckt zardi_gm vdd vss
+.ends zardi_gm

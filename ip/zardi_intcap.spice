@@ -1,0 +1,2 @@
+.subckt zardi_intcap vdd vss
+.ends zardi_intcap
