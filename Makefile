@@ -1,0 +1,28 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all rtl test pytest signoff clean
+
+all: rtl
+	$(SIGNOFF) sim signoff/zardi.toml channel --corner tt
+
+# SAR CONTROL FOR D_COSIM
+rtl: build/rtl/zardi_sar
+
+build/rtl/zardi_sar: rtl/zardi_sar.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# TESTS
+test: rtl pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+clean:
+	rm -rf build
