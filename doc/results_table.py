@@ -41,12 +41,15 @@ def source(row):
         return "model"
     if "extracted" in text:
         return "extracted"
-    return "schematic"
+    if "transistors" in text:
+        return "schematic"
+    return "logic"
 
 
 def render(rows, run):
     out = [BEGIN, "", f"Figures from `{run}`. Source says whether a figure comes from the"
-           " schematic (transistors with estimated wiring), an extracted layout or the model.", "",
+           " schematic (transistors with estimated wiring), an extracted layout, the model or a"
+           " logic simulation.", "",
            "| Row | Limit | Worst | Unit | Corner | Source | Status |",
            "|---|---|---|---|---|---|---|"]
     for row in rows:

@@ -1,0 +1,66 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("results_table", ROOT / "doc" / "results_table.py")
+results_table = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(results_table)
+
+
+def readme(tmp_path, body="Intro\n\n"):
+    path = tmp_path / "README.md"
+    path.write_text(body + results_table.BEGIN + "\nstale table\n" + results_table.END + "\n\nTail\n")
+    return path
+
+
+def test_rows_and_sources(tmp_path):
+    path = readme(tmp_path)
+    results_table.main([str(CASES / "results_table.md"), "--run", "signoff run signoff/zardi.toml",
+                        "--readme", str(path)])
+    text = path.read_text()
+    assert text.startswith("Intro") and text.rstrip().endswith("Tail")
+    assert "stale table" not in text
+    rows = [line for line in text.splitlines() if line.startswith("| ") and "---" not in line][1:]
+    assert len(rows) == 4
+    droop, function, model, reset = rows
+    assert "| 1.25 | % | ss_cold | schematic | met |" in droop
+    assert "\\|code + 0.5" in function and "| 0.82 | LSB | tt | schematic | met |" in function
+    assert "| - | not measured |" in model
+    assert "| logic | met |" in reset
+    assert "`signoff run signoff/zardi.toml`" in text
+
+
+def test_pipe_inside_a_row_stays_one_cell():
+    cells = results_table.split_row("| a \\| b | c |")
+    assert cells == ["a \\| b", "c"]
+
+
+def test_missing_markers_fail(tmp_path):
+    path = tmp_path / "README.md"
+    path.write_text("no markers here\n")
+    with pytest.raises(SystemExit):
+        results_table.main([str(CASES / "results_table.md"), "--run", "x", "--readme", str(path)])
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        results_table.main([str(tmp_path / "absent.md"), "--run", "x", "--readme", str(readme(tmp_path))])
+
+
+def test_garbled_table_fails(tmp_path):
+    bad = tmp_path / "table.md"
+    lines = (CASES / "results_table.md").read_text().splitlines()
+    bad.write_text("\n".join(lines[:3] + ["| a row | with | too few cells |"]) + "\n")
+    with pytest.raises(ValueError):
+        results_table.main([str(bad), "--run", "x", "--readme", str(readme(tmp_path))])
+
+
+def test_wrong_header_fails(tmp_path):
+    bad = tmp_path / "table.md"
+    bad.write_text("| Name | Value |\n|---|---|\n| a | 1 |\n")
+    with pytest.raises(ValueError):
+        results_table.main([str(bad), "--run", "x", "--readme", str(readme(tmp_path))])
