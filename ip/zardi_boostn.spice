@@ -1,2 +1,23 @@
-.subckt zardi_boostn vdd vss
+.subckt zardi_boostn in ref out bias vdd vss
+
+* TAIL AND PMOS PAIR
+* The pair wells sit on the tail node to keep the input level near 0.3 V inside the range at 1.08 V.
+xmtail tail bias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA
+xmin dn1 in tail tail sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmref dn2 ref tail tail sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* DIODE LOADS AND OUTPUT MIRRORS
+xmload1 dn1 dn1 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmload2 dn2 dn2 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmmir1 up dn1 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmup up up vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpull out up vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpush out dn2 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ESTIMATED WIRING
+cw1 tail vss 1f
+cw2 dn1 vss 1f
+cw3 dn2 vss 1f
+cw4 up vss 1f
+cw5 out vss 3f
 .ends zardi_boostn
