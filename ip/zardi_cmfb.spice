@@ -16,10 +16,10 @@ xmref2 vcmfb vcmo s4 vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u 
 xrdeg2 s3 s4 vss rppd w=0.5u l=135u
 
 * LOADS
-* The diode at vcmfb is 1/5.5 of each PMOS source in the Gm cell; the sense side gets an equal diode
+* The diode at vcmfb is 2 of the 10 fingers of each PMOS source in the Gm cell; the sense side gets an equal diode
 * so that both drains sit at the same level.
-xmdiode vcmfb vcmfb vdd vdd sg13_lv_pmos w=14.5u l=0.5u ng=4 as=3.843p ad=2.755p ps=23.87u pd=16.02u
-xmdump dump dump vdd vdd sg13_lv_pmos w=14.5u l=0.5u ng=4 as=3.843p ad=2.755p ps=23.87u pd=16.02u
+xmdiode vcmfb vcmfb vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
+xmdump dump dump vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
 
 * ESTIMATED WIRING
 cw1 s1 vss 1f

@@ -1,8 +1,8 @@
 .subckt zardi_gm inp inn outp outn vcmfb vrn vrp vbn vbp vbpc vdd vss
 
 * SPLIT TAILS AND DEGENERATION
-xmtail1 sa vbn vss vss sg13_lv_nmos w=44u l=1u ng=4 as=11.66p ad=8.36p ps=68.12u pd=45.52u ; 55 uA, 5.5 x the bias diode
-xmtail2 sb vbn vss vss sg13_lv_nmos w=44u l=1u ng=4 as=11.66p ad=8.36p ps=68.12u pd=45.52u
+xmtail1 sa vbn vss vss sg13_lv_nmos w=44u l=1u ng=11 as=8.96p ad=8.96p ps=52.48u pd=52.48u ; 55 uA, 11 fingers of the bias diode's 4 um
+xmtail2 sb vbn vss vss sg13_lv_nmos w=44u l=1u ng=11 as=8.96p ad=8.96p ps=52.48u pd=52.48u
 xrdeg sa sb vss rppd w=1u l=7u
 
 * INPUT PAIR
@@ -22,8 +22,8 @@ xbp1 ya vrp gpa vbn vbp vbpc vdd vss zardi_boostp
 xbp2 yb vrp gpb vbn vbp vbpc vdd vss zardi_boostp
 
 * PMOS SOURCES UNDER CMFB CONTROL
-xmsrc1 ya vcmfb vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-xmsrc2 yb vcmfb vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+xmsrc1 ya vcmfb vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=10.25p ad=10.25p ps=59.1u pd=59.1u ; 5 x the CMFB diode, which makes up for its higher vds
+xmsrc2 yb vcmfb vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=10.25p ad=10.25p ps=59.1u pd=59.1u
 
 * ESTIMATED WIRING
 cw1 sa vss 2f
