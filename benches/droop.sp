@@ -1,8 +1,30 @@
-probe deck
-v1 a 0 {vdd}
-r1 a 0 1k
+ZARDI integrator droop at full scale
+
+.include "$ROOT/benches/core_env.inc"
+
+* FULL-SCALE DC INPUT
+vdiff vdiff 0 30m
+
+* RESET RELEASE AT 10 NS
+vrst rst0 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+rrst rst0 rst 100
+vrstb rstb0 0 pwl(0 0 10n 0 10.1n {vdd})
+rrstb rstb0 rstb 100
+
 .control
-op
-echo "probe_x = 1"
+set num_threads=1
+save v(outp) v(outn)
+tran 20p 62n
+let vod = v(outp) - v(outn)
+meas tran v1 find vod at=11n
+meas tran v5 find vod at=15n
+meas tran v50 find vod at=60n
+let slope = (v5 - v1) / 4
+let line0 = v1 - slope
+let line50 = v1 + 49 * slope
+let droop = 100 * (line50 - v50) / (line50 - line0)
+if (line50 - line0) > 0.05
+  echo "droop_pct = $&droop"
+end
 .endc
 .end

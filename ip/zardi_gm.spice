@@ -3,7 +3,7 @@
 * SPLIT TAILS AND DEGENERATION
 xmtail1 sa vbn vss vss sg13_lv_nmos w=44u l=1u ng=11 as=8.96p ad=8.96p ps=52.48u pd=52.48u ; 55 uA, 11 fingers of the bias diode's 4 um
 xmtail2 sb vbn vss vss sg13_lv_nmos w=44u l=1u ng=11 as=8.96p ad=8.96p ps=52.48u pd=52.48u
-xrdeg sa sb vss rppd w=1u l=7u
+xrdeg sa sb vss rppd w=1u l=3u
 
 * INPUT PAIR
 xmin1 xa inp sa vss sg13_lv_nmos w=80u l=0.35u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; 25 um2 for the held-offset budget
@@ -22,8 +22,8 @@ xbp1 ya vrp gpa vbn vbp vbpc vdd vss zardi_boostp
 xbp2 yb vrp gpb vbn vbp vbpc vdd vss zardi_boostp
 
 * PMOS SOURCES UNDER CMFB CONTROL
-xmsrc1 ya vcmfb vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=10.25p ad=10.25p ps=59.1u pd=59.1u ; 5 x the CMFB diode, which makes up for its higher vds
-xmsrc2 yb vcmfb vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=10.25p ad=10.25p ps=59.1u pd=59.1u
+xmsrc1 ya vcmfb vdd vdd sg13_lv_pmos w=53.5u l=0.5u ng=10 as=10.97p ad=10.97p ps=62.6u pd=62.6u ; 5.35 x the CMFB diode, which makes up for its higher vds
+xmsrc2 yb vcmfb vdd vdd sg13_lv_pmos w=53.5u l=0.5u ng=10 as=10.97p ad=10.97p ps=62.6u pd=62.6u
 
 * ESTIMATED WIRING
 cw1 sa vss 2f

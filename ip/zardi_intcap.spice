@@ -11,11 +11,15 @@ xcn2 outn vss cap_cmim w=19.6u l=19.6u
 xcn3 outn vss cap_cmim w=19.6u l=19.6u
 xcn4 outn vss cap_cmim w=19.6u l=19.6u
 
-* RESET GATES TO VCMO
-xnrp outp rst vcmo vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.2p ad=3.4p ps=31.68u pd=21.36u
-xprp outp rstb vcmo vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=7.9p ad=6.8p ps=58.72u pd=42.72u
-xnrn outn rst vcmo vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.2p ad=3.4p ps=31.68u pd=21.36u
-xprn outn rstb vcmo vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=7.9p ad=6.8p ps=58.72u pd=42.72u
+* DIFFERENTIAL RESET GATE
+* The gate shorts outp to outn and leaves the common mode to the CMFB loop. Gates to vcmo would
+* blind the CMFB during reset and dump the Gm cell's current mismatch into the vcmo divider.
+xnr outp rst outn vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.2p ad=3.4p ps=31.68u pd=21.36u
+xpr outp rstb outn vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=7.9p ad=6.8p ps=58.72u pd=42.72u
+
+* VCMO DECOUPLING
+* The divider in zardi_bias is about 85 kohm, so the CMFB reference and the DAC reset need local charge.
+xcd vcmo vss cap_cmim w=20u l=20u
 
 * ESTIMATED WIRING
 cw1 outp vss 20f

@@ -1,0 +1,35 @@
+* SUPPLY, BIAS AND REFERENCES
+vsup vdd 0 {vdd}
+ibias vdd ibias 10u
+vrefp0 vrefp0 0 0.8
+rrefp vrefp0 vrefp 50
+vrefn0 vrefn0 0 0.4
+rrefn vrefn0 vrefn 50
+vcm0 vcm0 0 0.6
+rcm vcm0 vcm 50
+xbias ibias vicm vrn vrp vcmo vbp vbpc vdd 0 zardi_bias
+
+* SQUARER MODEL
+* The squarer's common mode follows vicm, as its own loop does in the receiver.
+ecm incm 0 vicm 0 1
+ep srcp incm vdiff 0 0.5
+en srcn incm vdiff 0 -0.5
+rsp srcp inp 2k
+csp inp 0 100f
+rsn srcn inn 2k
+csn inn 0 100f
+
+* CORE
+xcore inp inn outp outn vcmo rst rstb vrn vrp ibias vbp vbpc vdd 0 zardi_core
+.include "$ROOT/ip/zardi_core.spice"
+
+* DAC JOINED
+* Input switches closed, DAC reset open, top plates on vcm, every bottom plate on the bus.
+vhi hi0 0 {vdd}
+rhi hi0 hi 100
+vlo lo0 0 0
+rlo lo0 lo 100
+rat vcm at 1k
+xdac outp outn at at lo topp topn vrefp vrefn vcm vcmo hi lo lo hi lo
++ lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi
++ hi hi hi hi hi hi hi hi hi vdd 0 zardi_dac
