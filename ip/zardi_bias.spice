@@ -1,16 +1,16 @@
 .subckt zardi_bias ibias vicm vrn vrp vcmo vbp vbpc vdd vss
 
 * NMOS REFERENCE
-* The bench current sets every NMOS sink through this diode (1.25 uA/um at l = 1 um).
-xmref ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* The bench current sets every NMOS sink through this diode (0.625 uA/um at l = 2 um, long for a small vds sensitivity).
+xmref ibias ibias vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=34.72u pd=17.52u
 
 * PMOS REFERENCE
-xmpsink vbp ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2.5 uA
+xmpsink vbp ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; 2.5 uA
 xmpdiode vbp vbp vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 * FOLD CASCODE BIAS
 * The narrow upper device runs in triode and leaves the stacked diode about one Vdsat below vdd.
-xmcsink vbpc ibias vss vss sg13_lv_nmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 1 uA
+xmcsink vbpc ibias vss vss sg13_lv_nmos w=1.6u l=2u ng=1 as=0.544p ad=0.544p ps=4.56u pd=4.56u ; 1 uA
 xmctop ctop vbpc vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmcdiode vbpc vbpc ctop vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -20,7 +20,7 @@ xmcdiode vbpc vbpc ctop vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2
 xmtsrc tgate vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 uA
 xmtdiode tgate tgate vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmtfollow vdd tgate stail vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xmtsink stail ibias vss vss sg13_lv_nmos w=1.6u l=1u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u ; 2 uA, half from the replica
+xmtsink stail ibias vss vss sg13_lv_nmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.76u pd=7.76u ; 2 uA, half from the replica
 xmisrc vicm vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 uA
 xmirep vicm vicm stail vss sg13_lv_nmos w=1.45u l=0.35u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u ; input device at 1/55 scale
 
@@ -28,10 +28,10 @@ xmirep vicm vicm stail vss sg13_lv_nmos w=1.45u l=0.35u ng=1 as=0.493p ad=0.493p
 xmnsrc ngate vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmndiode ngate ngate vss vss sg13_lv_nmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmnfollow vdd ngate vrn vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xmnsink vrn ibias vss vss sg13_lv_nmos w=2.56u l=1u ng=1 as=0.8704p ad=0.8704p ps=5.8u pd=5.8u ; 3.2 uA, 2.2 uA of it from the divider
+xmnsink vrn ibias vss vss sg13_lv_nmos w=5.12u l=2u ng=1 as=1.7408p ad=1.7408p ps=11.6u pd=11.6u ; 3.2 uA, 2.2 uA of it from the divider
 
 * PMOS REGULATION POINT
-xmpsnk pgate ibias vss vss sg13_lv_nmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xmpsnk pgate ibias vss vss sg13_lv_nmos w=1.6u l=2u ng=1 as=0.544p ad=0.544p ps=4.56u pd=4.56u
 xmpdio pgate pgate vdd vdd sg13_lv_pmos w=1u l=1.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpfollow vss pgate vrp vrp sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xmpsrc vrp vbp vdd vdd sg13_lv_pmos w=3.2u l=1u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u ; 3.2 uA, 2.2 uA of it into the divider

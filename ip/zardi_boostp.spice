@@ -1,7 +1,7 @@
 .subckt zardi_boostp in ref out bias biasp biasc vdd vss
 
 * TAIL AND NMOS PAIR
-xmtail tail bias vss vss sg13_lv_nmos w=1.6u l=1u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u ; 2 uA
+xmtail tail bias vss vss sg13_lv_nmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.76u pd=7.76u ; 2 uA
 xmin fin in tail vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmref fref ref tail vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 

@@ -1,10 +1,10 @@
-.subckt zardi_cmfb outp outn vcmo vcmfb bias vdd vss
+.subckt zardi_cmfb outp outn vcmo vcmfb bias vbpc vdd vss
 
 * SPLIT TAILS
-xmtail1 s1 bias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 5 uA each
-xmtail2 s2 bias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmtail3 s3 bias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmtail4 s4 bias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtail1 s1 bias vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u ; 5 uA each
+xmtail2 s2 bias vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+xmtail3 s3 bias vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+xmtail4 s4 bias vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 
 * DIFFERENCE PAIRS
 * 70 kohm between the split tails keeps each pair linear to 200 mV at 5 uA a side.
@@ -16,10 +16,13 @@ xmref2 vcmfb vcmo s4 vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u 
 xrdeg2 s3 s4 vss rppd w=0.5u l=135u
 
 * LOADS
-* The diode at vcmfb is 2 of the 10 fingers of each PMOS source in the Gm cell; the sense side gets an equal diode
-* so that both drains sit at the same level.
-xmdiode vcmfb vcmfb vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
-xmdump dump dump vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
+* Each load is a source under its own drain's control, with a cascode whose gate sits at vbpc. The
+* cascode holds the source's vds near that of the PMOS sources in the Gm cell (about 0.2 V), so the
+* 5:1 mirror into the Gm cell stays exact at every corner and the CM offset stays small.
+xmdiode cd vcmfb vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u ; 2 of the 10 fingers of each Gm source
+xmdcas vcmfb vbpc cd vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=8.6p ad=7.6p ps=48.6u pd=43.8u
+xmdump cdump dump vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
+xmdumpcas dump vbpc cdump vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=8.6p ad=7.6p ps=48.6u pd=43.8u
 
 * ESTIMATED WIRING
 cw1 s1 vss 1f
@@ -28,4 +31,6 @@ cw3 s3 vss 1f
 cw4 s4 vss 1f
 cw5 dump vss 2f
 cw6 vcmfb vss 3f
+cw7 cd vss 2f
+cw8 cdump vss 2f
 .ends zardi_cmfb

@@ -1,8 +1,8 @@
 .subckt zardi_gm inp inn outp outn vcmfb vrn vrp vbn vbp vbpc vdd vss
 
 * SPLIT TAILS AND DEGENERATION
-xmtail1 sa vbn vss vss sg13_lv_nmos w=44u l=1u ng=11 as=8.96p ad=8.96p ps=52.48u pd=52.48u ; 55 uA, 11 fingers of the bias diode's 4 um
-xmtail2 sb vbn vss vss sg13_lv_nmos w=44u l=1u ng=11 as=8.96p ad=8.96p ps=52.48u pd=52.48u
+xmtail1 sa vbn vss vss sg13_lv_nmos w=88u l=2u ng=11 as=17.92p ad=17.92p ps=104.96u pd=104.96u ; 55 uA, 11 fingers of the bias diode's 8 um
+xmtail2 sb vbn vss vss sg13_lv_nmos w=88u l=2u ng=11 as=17.92p ad=17.92p ps=104.96u pd=104.96u
 xrdeg sa sb vss rppd w=1u l=3u
 
 * INPUT PAIR
@@ -22,8 +22,8 @@ xbp1 ya vrp gpa vbn vbp vbpc vdd vss zardi_boostp
 xbp2 yb vrp gpb vbn vbp vbpc vdd vss zardi_boostp
 
 * PMOS SOURCES UNDER CMFB CONTROL
-xmsrc1 ya vcmfb vdd vdd sg13_lv_pmos w=53.5u l=0.5u ng=10 as=10.97p ad=10.97p ps=62.6u pd=62.6u ; 5.35 x the CMFB diode, which makes up for its higher vds
-xmsrc2 yb vcmfb vdd vdd sg13_lv_pmos w=53.5u l=0.5u ng=10 as=10.97p ad=10.97p ps=62.6u pd=62.6u
+xmsrc1 ya vcmfb vdd vdd sg13_lv_pmos w=48u l=0.5u ng=10 as=9.84p ad=9.84p ps=57.1u pd=57.1u ; 4.8 x the CMFB load source, set for zero CM offset at tt
+xmsrc2 yb vcmfb vdd vdd sg13_lv_pmos w=48u l=0.5u ng=10 as=9.84p ad=9.84p ps=57.1u pd=57.1u
 
 * ESTIMATED WIRING
 cw1 sa vss 2f
