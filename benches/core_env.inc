@@ -19,17 +19,19 @@ csp inp 0 100f
 rsn srcn inn 2k
 csn inn 0 100f
 
-* CORE
-xcore inp inn outp outn vcmo rst rstb vrn vrp ibias vbp vbpc vdd 0 zardi_core
-.include "$ROOT/ip/zardi_core.spice"
-
 * DAC JOINED
-* Input switches closed, DAC reset open, top plates on vcm, every bottom plate on the bus.
+* Input switches closed (dacjoin = 1), DAC reset open, top plates on vcm, every bottom plate
+* on the bus. With dacjoin = 0 the input switches are open and the core sees C_int alone.
+.param dacjoin=1
+vsmp smp0 0 {vdd*dacjoin}
+rsmp smp0 smp 100
+vsmpb smpb0 0 {vdd*(1-dacjoin)}
+rsmpb smpb0 smpb 100
 vhi hi0 0 {vdd}
 rhi hi0 hi 100
 vlo lo0 0 0
 rlo lo0 lo 100
 rat vcm at 1k
-xdac outp outn at at lo topp topn vrefp vrefn vcm vcmo hi lo lo hi lo
+xdac outp outn at at lo topp topn vrefp vrefn vcm vcmo smp smpb lo hi lo
 + lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi
 + hi hi hi hi hi hi hi hi hi vdd 0 zardi_dac

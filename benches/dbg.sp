@@ -1,5 +1,9 @@
 debug op
 .include "$ROOT/benches/core_env.inc"
+
+* CORE
+xcore inp inn outp outn vcmo rst rstb vrn vrp ibias vbp vbpc vdd 0 zardi_core
+.include "$ROOT/ip/zardi_core.spice"
 vdiff vdiff 0 0
 vrst rst0 0 0
 rrst rst0 rst 100

@@ -2,6 +2,10 @@ ZARDI integrator droop at full scale
 
 .include "$ROOT/benches/core_env.inc"
 
+* CORE
+xcore inp inn outp outn vcmo rst rstb vrn vrp ibias vbp vbpc vdd 0 zardi_core
+.include "$ROOT/ip/zardi_core.spice"
+
 * FULL-SCALE DC INPUT
 vdiff vdiff 0 30m
 

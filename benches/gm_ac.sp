@@ -2,6 +2,10 @@ ZARDI Gm cell DC gain against output swing
 
 .include "$ROOT/benches/core_env.inc"
 
+* CORE
+xcore inp inn outp outn vcmo rst rstb vrn vrp ibias vbp vbpc vdd 0 zardi_core
+.include "$ROOT/ip/zardi_core.spice"
+
 * DC SERVO
 * A bench-only servo sets the input that holds vod at vtarget, so the open-loop transfer
 * curve can be swept without the output running into a rail. Its output is limited to

@@ -1,0 +1,74 @@
+ZARDI CMFB loop gain
+
+.include "$ROOT/benches/core_env.inc"
+
+* CORE WITH THE CM LOOP BROKEN AT VCMFB
+* The CMFB drives vfb, which is loaded by dummies equal to the Gm cell's two PMOS sources.
+* The Gm cell's gates get the DC of vfb through 1 GH and the test signal through 1 F.
+xgm inp inn outp outn vgate vrn vrp ibias vbp vbpc vdd 0 zardi_gm
+xcmfb outp outn vcmo vfb ibias vbpc vdd 0 zardi_cmfb
+xcap outp outn vcmo rst rstb vdd 0 zardi_intcap
+lbreak vfb vgate 1g
+cinj vgate inj 1
+vinj inj 0 dc 0 ac 1
+edummy ydummy 0 vrp 0 1
+xdummy1 ydummy vfb vdd vdd sg13_lv_pmos w=48u l=0.5u ng=10 as=9.84p ad=9.84p ps=57.1u pd=57.1u
+xdummy2 ydummy vfb vdd vdd sg13_lv_pmos w=48u l=0.5u ng=10 as=9.84p ad=9.84p ps=57.1u pd=57.1u
+cwvfb vfb 0 5f
+
+* INPUT AND RESET
+vdiff vdiff 0 0
+vrst rst0 0 0
+rrst rst0 rst 100
+vrstb rstb0 0 {vdd}
+rrstb rstb0 rstb 100
+
+.control
+set num_threads=1
+save v(vfb) v(vgate) v(outp) v(outn) v(vcmo)
+
+* DAC JOINED, THEN C_INT ALONE
+* Results are kept in shell variables, because every ac run starts a new plot.
+set pmj = -1000
+set pma = -1000
+ac dec 40 1k 10g
+let loopgain = -v(vfb) / v(vgate)
+let mag = db(loopgain)
+let phase = 180 / pi * cph(loopgain)
+meas ac ugf when mag=0 fall=1
+meas ac phu find phase when mag=0 fall=1
+if mag[0] > 20
+  let pm = 180 + phu
+  set pmj = "$&pm"
+  set ugfj = "$&ugf"
+end
+
+alterparam dacjoin=0
+reset
+ac dec 40 1k 10g
+let loopgain = -v(vfb) / v(vgate)
+let mag = db(loopgain)
+let phase = 180 / pi * cph(loopgain)
+meas ac ugf when mag=0 fall=1
+meas ac phu find phase when mag=0 fall=1
+if mag[0] > 20
+  let pm = 180 + phu
+  set pma = "$&pm"
+  set ugfa = "$&ugf"
+end
+
+if $pmj > -999
+  if $pma > -999
+    echo "ugf_joined_hz = $ugfj"
+    echo "ugf_alone_hz = $ugfa"
+    echo "pm_joined_deg = $pmj"
+    echo "pm_alone_deg = $pma"
+    let pmmin = $pmj
+    if $pma < $pmj
+      let pmmin = $pma
+    end
+    echo "pm_deg = $&pmmin"
+  end
+end
+.endc
+.end
