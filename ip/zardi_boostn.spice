@@ -14,6 +14,10 @@ xmup up up vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 xmpull out up vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpush out dn2 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* COMPENSATION
+* The output pole must dominate the slow 1 uA mirrors, which the cascode gate alone does not do.
+xcc out vss cap_cmim w=8u l=8u
+
 * ESTIMATED WIRING
 cw1 tail vss 1f
 cw2 dn1 vss 1f
