@@ -1,5 +1,6 @@
 ZARDI cascode boost loop gains
 
+.include "$ROOT/benches/supply_dc.inc"
 .include "$ROOT/benches/core_env.inc"
 
 * CORE WITH EACH BOOST LOOP BROKEN AT ITS AUX INPUT

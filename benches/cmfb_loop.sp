@@ -1,5 +1,6 @@
 ZARDI CMFB loop gain
 
+.include "$ROOT/benches/supply_dc.inc"
 .include "$ROOT/benches/core_env.inc"
 
 * CORE WITH THE CM LOOP BROKEN AT VCMFB

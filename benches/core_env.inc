@@ -1,12 +1,4 @@
-* SUPPLY, BIAS AND REFERENCES
-vsup vdd 0 {vdd}
-ibias vdd ibias 10u
-vrefp0 vrefp0 0 0.8
-rrefp vrefp0 vrefp 50
-vrefn0 vrefn0 0 0.4
-rrefn vrefn0 vrefn 50
-vcm0 vcm0 0 0.6
-rcm vcm0 vcm 50
+* BIAS
 xbias ibias vicm vrn vrp vcmo vbp vbpc vdd 0 zardi_bias
 
 * SQUARER MODEL
@@ -23,11 +15,11 @@ csn inn 0 100f
 * Input switches closed (dacjoin = 1), DAC reset open, top plates on vcm, every bottom plate
 * on the bus. With dacjoin = 0 the input switches are open and the core sees C_int alone.
 .param dacjoin=1
-vsmp smp0 0 {vdd*dacjoin}
+esmp smp0 0 vdd 0 {dacjoin}
 rsmp smp0 smp 100
-vsmpb smpb0 0 {vdd*(1-dacjoin)}
+esmpb smpb0 0 vdd 0 {1-dacjoin}
 rsmpb smpb0 smpb 100
-vhi hi0 0 {vdd}
+ehi hi0 0 vdd 0 1
 rhi hi0 hi 100
 vlo lo0 0 0
 rlo lo0 lo 100

@@ -1,5 +1,6 @@
 ZARDI integrator droop at full scale
 
+.include "$ROOT/benches/supply_dc.inc"
 .include "$ROOT/benches/core_env.inc"
 
 * CORE

@@ -1,5 +1,6 @@
 ZARDI Gm cell DC gain against output swing
 
+.include "$ROOT/benches/supply_dc.inc"
 .include "$ROOT/benches/core_env.inc"
 
 * CORE
