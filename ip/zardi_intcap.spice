@@ -18,8 +18,8 @@ xnr outp rst outn vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.2p ad=3.4p ps=31.68u 
 xpr outp rstb outn vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=7.9p ad=6.8p ps=58.72u pd=42.72u
 
 * VCMO DECOUPLING
-* The divider in zardi_bias is about 85 kohm, so the CMFB reference and the DAC reset need local charge.
-xcd vcmo vss cap_cmim w=20u l=20u
+* About 100 fF against the 85 kohm divider in zardi_bias: more would slow the bias at start-up.
+xcd vcmo vss cap_cmim w=8u l=8u
 
 * ESTIMATED WIRING
 cw1 outp vss 20f
