@@ -13,7 +13,7 @@ xbn1 bin_na vrn gna vbp vdd 0 zardi_boostn
 xbn2 bin_nb vrn gnb vbp vdd 0 zardi_boostn
 xbp1 bin_pa vrp gpa ibias vbp vbpc vdd 0 zardi_boostp
 xbp2 bin_pb vrp gpb ibias vbp vbpc vdd 0 zardi_boostp
-xcmfb outp outn vcmo vcmfb ibias vbpc vdd 0 zardi_cmfb
+xcmfb outp outn vcmo vcmfb ibias vbpc vicm vdd 0 zardi_cmfb
 xcap outp outn vcmo rst rstb vdd 0 zardi_intcap
 
 lbna xa bin_na 1g

@@ -7,14 +7,14 @@ ZARDI CMFB loop gain
 * The CMFB drives vfb, which is loaded by dummies equal to the Gm cell's two PMOS sources.
 * The Gm cell's gates get the DC of vfb through 1 GH and the test signal through 1 F.
 xgm inp inn outp outn vgate vrn vrp ibias vbp vbpc vdd 0 zardi_gm
-xcmfb outp outn vcmo vfb ibias vbpc vdd 0 zardi_cmfb
+xcmfb outp outn vcmo vfb ibias vbpc vicm vdd 0 zardi_cmfb
 xcap outp outn vcmo rst rstb vdd 0 zardi_intcap
 lbreak vfb vgate 1g
 cinj vgate inj 1
 vinj inj 0 dc 0 ac 1
 edummy ydummy 0 vrp 0 1
-xdummy1 ydummy vfb vdd vdd sg13_lv_pmos w=48u l=0.5u ng=10 as=9.84p ad=9.84p ps=57.1u pd=57.1u
-xdummy2 ydummy vfb vdd vdd sg13_lv_pmos w=48u l=0.5u ng=10 as=9.84p ad=9.84p ps=57.1u pd=57.1u
+xdummy1 ydummy vfb vdd vdd sg13_lv_pmos w=53u l=0.5u ng=10 as=10.87p ad=10.87p ps=62.1u pd=62.1u
+xdummy2 ydummy vfb vdd vdd sg13_lv_pmos w=53u l=0.5u ng=10 as=10.87p ad=10.87p ps=62.1u pd=62.1u
 cwvfb vfb 0 5f
 
 * INPUT AND RESET

@@ -4,7 +4,7 @@ ZARDI integrator droop at full scale
 .include "$ROOT/benches/core_env.inc"
 
 * CORE
-xcore inp inn outp outn vcmo rst rstb vrn vrp ibias vbp vbpc vdd 0 zardi_core
+xcore inp inn outp outn vcmo rst rstb vrn vrp ibias vbp vbpc vicm vdd 0 zardi_core
 .include "$ROOT/ip/zardi_core.spice"
 
 * FULL-SCALE DC INPUT

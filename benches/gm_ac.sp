@@ -4,7 +4,7 @@ ZARDI Gm cell DC gain against output swing
 .include "$ROOT/benches/core_env.inc"
 
 * CORE
-xcore inp inn outp outn vcmo rst rstb vrn vrp ibias vbp vbpc vdd 0 zardi_core
+xcore inp inn outp outn vcmo rst rstb vrn vrp ibias vbp vbpc vicm vdd 0 zardi_core
 .include "$ROOT/ip/zardi_core.spice"
 
 * DC SERVO
@@ -69,6 +69,11 @@ while step <= 400
     echo "gain_at_vod_$&step = $&g"
     if step = 0
       echo "gain_db = $&g"
+      let cmzero = (v(outp)[k] + v(outn)[k]) / 2
+    end
+    if step = 300
+      let cmshift = 1000 * ((v(outp)[k] + v(outn)[k]) / 2 - cmzero)
+      echo "cm_shift_300_mv = $&cmshift"
     end
     let step = step + 50
   end

@@ -27,7 +27,7 @@ vrst rst0 0 0
 rrst rst0 rst 10
 vrstb rstb0 0 {vdd}
 rrstb rstb0 rstb 10
-xcore inp inn outp outn vcmo rst rstb vrn vrp ibias vbp vbpc vdd 0 zardi_core
+xcore inp inn outp outn vcmo rst rstb vrn vrp ibias vbp vbpc vicm vdd 0 zardi_core
 .include "$ROOT/ip/zardi_core.spice"
 
 * DAC JOINED

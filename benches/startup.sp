@@ -13,7 +13,7 @@ rcm vcm0 vcm 50
 .include "$ROOT/benches/core_env.inc"
 
 * CORE
-xcore inp inn outp outn vcmo rst rstb vrn vrp ibias vbp vbpc vdd 0 zardi_core
+xcore inp inn outp outn vcmo rst rstb vrn vrp ibias vbp vbpc vicm vdd 0 zardi_core
 .include "$ROOT/ip/zardi_core.spice"
 
 * ZERO INPUT

@@ -1,10 +1,16 @@
-.subckt zardi_cmfb outp outn vcmo vcmfb bias vbpc vdd vss
+.subckt zardi_cmfb outp outn vcmo vcmfb bias vbpc vicm vdd vss
 
 * SPLIT TAILS
-xmtail1 s1 bias vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u ; 5 uA each
-xmtail2 s2 bias vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-xmtail3 s3 bias vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-xmtail4 s4 bias vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+* Each tail has a cascode at the input pair's density with its gate on vicm, so the tail sits at the
+* Gm cell's tail voltage and the 11:1 current ratio to the Gm tails holds at every corner.
+xmtail1 t1 bias vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u ; 5 uA each
+xmtail2 t2 bias vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+xmtail3 t3 bias vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+xmtail4 t4 bias vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+xmcas1 s1 vicm t1 vss sg13_lv_nmos w=8u l=0.35u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+xmcas2 s2 vicm t2 vss sg13_lv_nmos w=8u l=0.35u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+xmcas3 s3 vicm t3 vss sg13_lv_nmos w=8u l=0.35u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+xmcas4 s4 vicm t4 vss sg13_lv_nmos w=8u l=0.35u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 
 * DIFFERENCE PAIRS
 * 70 kohm between the split tails keeps each pair linear to 200 mV at 5 uA a side.

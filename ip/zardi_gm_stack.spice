@@ -18,8 +18,8 @@ xmpcas1 outn gpa ya vdd sg13_lv_pmos w=80u l=0.35u ng=16 as=16.7p ad=15.2p ps=96
 xmpcas2 outp gpb yb vdd sg13_lv_pmos w=80u l=0.35u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 
 * PMOS SOURCES UNDER CMFB CONTROL
-xmsrc1 ya vcmfb vdd vdd sg13_lv_pmos w=48u l=0.5u ng=10 as=9.84p ad=9.84p ps=57.1u pd=57.1u ; 4.8 x the CMFB load source, set for zero CM offset at tt
-xmsrc2 yb vcmfb vdd vdd sg13_lv_pmos w=48u l=0.5u ng=10 as=9.84p ad=9.84p ps=57.1u pd=57.1u
+xmsrc1 ya vcmfb vdd vdd sg13_lv_pmos w=53u l=0.5u ng=10 as=10.87p ad=10.87p ps=62.1u pd=62.1u ; 5.3 x the CMFB load source, set for zero CM offset at tt
+xmsrc2 yb vcmfb vdd vdd sg13_lv_pmos w=53u l=0.5u ng=10 as=10.87p ad=10.87p ps=62.1u pd=62.1u
 
 * ESTIMATED WIRING
 cw1 sa vss 2f
