@@ -13,8 +13,8 @@ lbreak vfb vgate 1g
 cinj vgate inj 1
 vinj inj 0 dc 0 ac 1
 edummy ydummy 0 vrp 0 1
-xdummy1 ydummy vfb vdd vdd sg13_lv_pmos w=53u l=0.5u ng=10 as=10.87p ad=10.87p ps=62.1u pd=62.1u
-xdummy2 ydummy vfb vdd vdd sg13_lv_pmos w=53u l=0.5u ng=10 as=10.87p ad=10.87p ps=62.1u pd=62.1u
+xdummy1 ydummy vfb vdd vdd sg13_lv_pmos w=72.3u l=0.5u ng=14 as=14.7p ad=14.7p ps=84.6u pd=84.6u
+xdummy2 ydummy vfb vdd vdd sg13_lv_pmos w=72.3u l=0.5u ng=14 as=14.7p ad=14.7p ps=84.6u pd=84.6u
 cwvfb vfb 0 5f
 
 * INPUT AND RESET

@@ -61,8 +61,8 @@ if abs(vyb - vrpend) > auxerr
 end
 let auxerr = 1000 * auxerr
 
-* BRANCH CURRENTS AGAINST THE TAIL DESIGN OF 5.5 X IBIAS
-let idesign = 55e-6
+* BRANCH CURRENTS AGAINST THE TAIL DESIGN OF 7.5 X IBIAS
+let idesign = 75e-6
 let brerr = abs(abs(ina) - idesign)
 if abs(abs(inb) - idesign) > brerr
   let brerr = abs(abs(inb) - idesign)
