@@ -22,7 +22,7 @@ xmtdiode tgate tgate vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.
 xmtfollow vdd tgate stail vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xmtsink stail ibias vss vss sg13_lv_nmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.76u pd=7.76u ; 2 uA, half from the replica
 xmisrc vicm vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 uA
-xmirep vicm vicm stail vss sg13_lv_nmos w=1.45u l=0.35u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u ; input device at 1/55 scale
+xmirep vicm vicm stail vss sg13_lv_nmos w=1.45u l=0.35u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u ; input device at 1/75 scale
 
 * NMOS REGULATION POINT
 xmnsrc ngate vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -15,7 +15,7 @@ xmpull out up vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 xmpush out dn2 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * COMPENSATION
-* The output pole must dominate the slow 1 uA mirrors, which the cascode gate alone does not do.
+* The output pole must dominate the slow 2 uA mirrors, which the cascode gate alone does not do.
 xcc out vss cap_cmim w=8u l=8u
 
 * ESTIMATED WIRING

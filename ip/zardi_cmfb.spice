@@ -2,7 +2,7 @@
 
 * SPLIT TAILS
 * Each tail has a cascode at the input pair's density with its gate on vicm, so the tail sits at the
-* Gm cell's tail voltage and the 11:1 current ratio to the Gm tails holds at every corner.
+* Gm cell's tail voltage and the 15:1 current ratio to the Gm tails holds at every corner.
 xmtail1 t1 bias vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u ; 5 uA each
 xmtail2 t2 bias vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 xmtail3 t3 bias vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u
@@ -24,8 +24,8 @@ xrdeg2 s3 s4 vss rppd w=0.5u l=135u
 * LOADS
 * Each load is a source under its own drain's control, with a cascode whose gate sits at vbpc. The
 * cascode holds the source's vds near that of the PMOS sources in the Gm cell (about 0.2 V), so the
-* 5:1 mirror into the Gm cell stays exact at every corner and the CM offset stays small.
-xmdiode cd vcmfb vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u ; 2 of the 10 fingers of each Gm source
+* 7.2:1 mirror into the Gm cell holds at every corner and the CM offset stays small.
+xmdiode cd vcmfb vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u ; 1/7.2 of each Gm source
 xmdcas vcmfb vbpc cd vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=8.6p ad=7.6p ps=48.6u pd=43.8u
 xmdump cdump dump vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
 xmdumpcas dump vbpc cdump vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=8.6p ad=7.6p ps=48.6u pd=43.8u
