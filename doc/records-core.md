@@ -100,3 +100,13 @@ Worst on-resistance of the differential reset gate from 0.45 to 0.85 V:
 | ss_cold | 301 |
 | ff_hot | 10 |
 | ff_hot, 1.08 V | 19 |
+
+## Start-up with a stuck CMFB
+
+```
+signoff sim signoff/zardi.toml startup_stuck --corner tt
+```
+
+The start-up bench with 1 kohm from vcmfb to vdd, which holds the Gm PMOS sources off. Both
+outputs end the window at 0 V, aux_err_mv is 320 and branch_err_pct is 100, so the bench
+withholds cm_err_mv as it must.
