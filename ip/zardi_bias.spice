@@ -19,7 +19,7 @@ xmcdiode vbpc vbpc ctop vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2
 * like the Vdsat of the tails. vicm sits one scaled input Vgs above it.
 xmtsrc tgate vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 uA
 xmtdiode tgate tgate vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmtfollow vdd tgate stail vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xmtfollow vdd tgate stail vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xmtsink stail ibias vss vss sg13_lv_nmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.76u pd=7.76u ; 2 uA, half from the replica
 xmisrc vicm vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 uA
 xmirep vicm vicm stail vss sg13_lv_nmos w=1.45u l=0.35u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u ; input device at 1/75 scale
@@ -27,7 +27,7 @@ xmirep vicm vicm stail vss sg13_lv_nmos w=1.45u l=0.35u ng=1 as=0.493p ad=0.493p
 * NMOS REGULATION POINT
 xmnsrc ngate vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmndiode ngate ngate vss vss sg13_lv_nmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmnfollow vdd ngate vrn vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xmnfollow vdd ngate vrn vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xmnsink vrn ibias vss vss sg13_lv_nmos w=5.12u l=2u ng=1 as=1.7408p ad=1.7408p ps=11.6u pd=11.6u ; 3.2 uA, 2.2 uA of it from the divider
 
 * PMOS REGULATION POINT
