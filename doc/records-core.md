@@ -20,31 +20,31 @@ signoff sim signoff/zardi.toml gm_op --corner ff_hot --at vdd=1.08
 
 | Device | vod | tt | ss_cold | ff_hot | ff_hot, 1.08 V |
 |---|---|---|---|---|---|
-| xmtail1 | 0 mV | 68 | 55 | 83 | 62 |
-| xmtail1 | 400 mV | 68 | 55 | 83 | 62 |
-| xmtail2 | 0 mV | 68 | 55 | 83 | 62 |
-| xmtail2 | 400 mV | 68 | 55 | 83 | 62 |
-| xmin1 | 0 mV | 1 | -16 | 22 | -6 |
-| xmin1 | 400 mV | 1 | -17 | 22 | -7 |
-| xmin2 | 0 mV | 1 | -16 | 22 | -6 |
-| xmin2 | 400 mV | 2 | -16 | 23 | -6 |
-| xmncas1 | 0 mV | 220 | 235 | 196 | 111 |
-| xmncas1 | 400 mV | 17 | 29 | -7 | -96 |
-| xmncas2 | 0 mV | 220 | 235 | 196 | 111 |
-| xmncas2 | 400 mV | 421 | 433 | 398 | 314 |
-| xmpcas1 | 0 mV | 209 | 213 | 188 | 111 |
-| xmpcas1 | 400 mV | 410 | 417 | 388 | 312 |
-| xmpcas2 | 0 mV | 209 | 213 | 188 | 111 |
-| xmpcas2 | 400 mV | 8 | 14 | -14 | -96 |
-| xmsrc1 | 0 mV | 47 | 33 | 65 | 34 |
-| xmsrc1 | 400 mV | 47 | 33 | 65 | 34 |
-| xmsrc2 | 0 mV | 47 | 33 | 65 | 34 |
-| xmsrc2 | 400 mV | 47 | 33 | 65 | 34 |
-| supply current (uA) | 0 | 214 | 196 | 232 | 226 |
+| xmtail1 | 0 mV | 35 | 24 | 48 | 26 |
+| xmtail1 | 400 mV | 35 | 24 | 48 | 26 |
+| xmtail2 | 0 mV | 35 | 24 | 48 | 26 |
+| xmtail2 | 400 mV | 35 | 24 | 48 | 26 |
+| xmin1 | 0 mV | 7 | -11 | 29 | -5 |
+| xmin1 | 400 mV | 6 | -12 | 28 | -6 |
+| xmin2 | 0 mV | 7 | -11 | 29 | -5 |
+| xmin2 | 400 mV | 7 | -11 | 29 | -5 |
+| xmncas1 | 0 mV | 231 | 246 | 208 | 127 |
+| xmncas1 | 400 mV | 29 | 39 | 6 | -78 |
+| xmncas2 | 0 mV | 231 | 246 | 208 | 127 |
+| xmncas2 | 400 mV | 433 | 443 | 410 | 329 |
+| xmpcas1 | 0 mV | 220 | 223 | 200 | 127 |
+| xmpcas1 | 400 mV | 421 | 428 | 400 | 328 |
+| xmpcas2 | 0 mV | 220 | 223 | 200 | 127 |
+| xmpcas2 | 400 mV | 19 | 26 | -2 | -78 |
+| xmsrc1 | 0 mV | 53 | 39 | 71 | 40 |
+| xmsrc1 | 400 mV | 53 | 39 | 71 | 40 |
+| xmsrc2 | 0 mV | 53 | 39 | 71 | 40 |
+| xmsrc2 | 400 mV | 53 | 39 | 71 | 39 |
+| supply current (uA) | 0 | 210 | 192 | 228 | 222 |
 
-At ff_hot and 1.08 V both cascodes are about 95 mV into triode at the window edges, yet
-the boost loops keep the gain at 55.4 dB at 400 mV (see below). The input devices sit at
-their saturation edge in every case.
+At ff_hot and 1.08 V both cascodes are about 80 mV into triode at the window edges, yet
+the boost loops keep the gain above 55 dB up to 435 mV (see below). The input devices sit
+at their saturation edge in every case.
 
 ## Gain with and without the boost loops
 
@@ -58,9 +58,9 @@ amplifiers of a reference core give at vod = 0.
 
 | Corner | gain_db, boosted | gain_db, fixed gates | swing_mv, boosted |
 |---|---|---|---|
-| tt | 74.4 | 45.6 | 595 |
-| ss_cold | 74.6 | 44.9 | 550 |
-| ff_hot | 71.2 | 45.1 | 570 |
+| tt | 74.9 | 46.2 | 595 |
+| ss_cold | 75.5 | 45.9 | 550 |
+| ff_hot | 71.3 | 45.6 | 595 |
 
 ## Crossings
 
@@ -69,20 +69,20 @@ Every core bench was run at the three corners and at ff_hot with 1.08 V
 
 | Figure | tt | ss_cold | ff_hot | ff_hot, 1.08 V |
 |---|---|---|---|---|
-| droop.droop_pct | -0.28 | -0.03 | 0.04 | 0.23 |
-| gm_ac.gain_db | 74.4 | 74.6 | 71.2 | 69.8 |
-| gm_ac.swing_mv | 595 | 550 | 570 | 400 |
-| gm_ac.cm_offset_mv | -0.8 | 4.3 | -2.4 | -6.5 |
+| droop.droop_pct | -0.29 | -0.43 | 0.01 | 0.17 |
+| gm_ac.gain_db | 74.9 | 75.5 | 71.3 | 70.0 |
+| gm_ac.swing_mv | 595 | 550 | 595 | 435 |
+| gm_ac.cm_offset_mv | 0.1 | 5.4 | -1.6 | -5.4 |
 | gm_ac.cm_shift_300_mv | 0.1 | -1.0 | 0.2 | -0.1 |
-| cmfb_loop.pm_deg | 77.4 | 77.3 | 76.2 | 75.9 |
-| boost_loop.pm_deg (lowest of four) | 56.3 | 58.9 | 54.1 | 56.4 |
-| startup.cm_err_mv | 1.6 | 6.1 | 0.3 | 4.2 |
-| startup.aux_err_mv | 5.3 | 3.2 | 11.2 | 7.4 |
-| startup.branch_err_pct | 4.9 | 10.9 | 2.2 | 1.0 |
-| gm_lin.gm1_us | 664 | 647 | 672 | 663 |
-| gm_lin.gm1_drop_pct | 0.91 | 1.24 | 0.82 | 0.90 |
+| cmfb_loop.pm_deg | 77.4 | 77.4 | 76.1 | 75.9 |
+| boost_loop.pm_deg (lowest of four) | 56.0 | 58.5 | 53.8 | 55.6 |
+| startup.cm_err_mv | 2.3 | 6.9 | 1.0 | 3.2 |
+| startup.aux_err_mv | 5.2 | 2.2 | 11.2 | 7.3 |
+| startup.branch_err_pct | 6.9 | 12.9 | 0.6 | 1.8 |
+| gm_lin.gm1_us | 661 | 647 | 668 | 659 |
+| gm_lin.gm1_drop_pct | 0.92 | 1.18 | 0.84 | 0.93 |
 
-The gm1 drop misses its 1 % budget at ss_cold (1.24 %). The negative droop at tt comes from
+The gm1 drop misses its 1 % budget at ss_cold (1.18 %). The negative droop at tt comes from
 the voltage dependence of the switch capacitance on the outputs, which makes the slope
 grow slightly over the window.
 
