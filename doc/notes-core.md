@@ -61,6 +61,6 @@ zardi_dac in its joined state and feeds the input through the squarer model (2 k
 - The swing at ff_hot, 1.08 V is 435 mV, with both cascodes about 80 mV into triode at the
   window edges (see the records). Weaker followers for vicm and vrn moved 30 mV from the
   tails, which kept about 55 mV more than they needed, to the N cascodes.
-- The input device runs at its saturation edge (vds - vdsat from -12 to +20 mV). The
+- The input device runs at its saturation edge (vds - vdsat from -12 to +29 mV). The
   regulated cascode hides it in the gain, and it is the main path of the ramp-tracking
   droop.
