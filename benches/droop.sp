@@ -28,8 +28,13 @@ let slope = (v5 - v1) / 4
 let line0 = v1 - slope
 let line50 = v1 + 49 * slope
 let droop = 100 * (line50 - v50) / (line50 - line0)
+let droop_size = abs(droop)
+
+* The output can also end above the line, where the gain error is as large with the
+* other sign, so the row is judged on the size and the signed value is printed beside it.
 if (line50 - line0) > 0.05
-  echo "droop_pct = $&droop"
+  echo "droop_pct = $&droop_size"
+  echo "droop_signed_pct = $&droop"
 end
 .endc
 .end
