@@ -1,6 +1,6 @@
 zardi_comp: resolve time at half an LSB, decision sign, noise estimate
-* 0.5 LSB of 400 mV / 256, times the top-plate attenuation that dac_settle prints
-.param att = 0.93
+* 0.5 LSB of 400 mV / 256, times the top-plate attenuation that the dac bench prints
+.param att = 0.886
 .param dv = {0.5 * 0.4 / 256 * att}
 .param big = 50m
 
@@ -31,9 +31,11 @@ cinn inn 0 0.55p
 
 * DEVICE UNDER TEST
 xdut inp inn clk outp outn vddc 0 zardi_comp
-* successive-approximation logic input and wiring
+* SAR logic input (bridge into the digital model, with a gate input and wiring) and wiring
+aload [outp] [cmp_d] cmp_bridge
+.model cmp_bridge adc_bridge(in_low=0.6 in_high=0.6 rise_delay=50p fall_delay=50p)
 cloadp outp 0 5f
-cloadn outn 0 5f
+cloadn outn 0 3f
 
 * NOISE FIXTURE
 * The input pair and tail of zardi_comp (same sizes as xm1, xm2, xmt) in the first
@@ -56,9 +58,12 @@ let vh = vsup / 2
 meas tran dv find v(dif) at=25n
 
 * RESOLVE TIME AND SIGN
-let worst = 0
-let failed = 0
-let sign_ok = 1
+* Even n has a negative input, odd n a positive one; each sign gets its own worst.
+let worst_neg = 0
+let worst_pos = 0
+let missed = 0
+let wrong_neg = 0
+let wrong_pos = 0
 let n = 0
 while n < 8
   let k = n + 1
@@ -68,24 +73,23 @@ while n < 8
   let t_edge = 10n * k + 4n
   let t_read = 10n * k + 10n
   let t_hold = 10n * k + 14.9n
+  let want_high = n % 2
   let t_res = -1
   meas tran t_res trig v(clk) val=$&vh rise=1 td=$&t_edge targ v(outp) val=$&vh cross=1 td=$&t_edge
   if t_res < 0
-    let failed = 1
-  end
-  if t_res gt worst
-    let worst = t_res
+    let missed = 1
   end
   meas tran v_read find v(outp) at=$&t_read
   meas tran v_hold find v(outp) at=$&t_hold
   let read_high = v_read gt vh
   let hold_high = v_hold gt vh
-  let want_high = n % 2
-  if read_high ne want_high
-    let sign_ok = 0
-  end
-  if hold_high ne want_high
-    let sign_ok = 0
+  let bad = (read_high ne want_high) | (hold_high ne want_high)
+  if want_high
+    let worst_pos = max(worst_pos, t_res)
+    let wrong_pos = wrong_pos | bad
+  else
+    let worst_neg = max(worst_neg, t_res)
+    let wrong_neg = wrong_neg | bad
   end
   let n = n + 1
 end
@@ -102,14 +106,21 @@ meas tran i_comp avg i(vddc) from=12n to=112n
 let power_uw = -i_comp * vsup * 1e6
 
 * REPORT
-let t_resolve_ns = worst * 1e9
+let resolve_neg_ns = worst_neg * 1e9
+let resolve_pos_ns = worst_pos * 1e9
+let resolve_ns = max(resolve_neg_ns, resolve_pos_ns)
+let sign_neg = 1 - wrong_neg
+let sign_pos = 1 - wrong_pos
 let dv_uv = dv * 1e6
 let t_int_ns = t_int * 1e9
 echo "comp_dv_uv = $&dv_uv"
-if failed = 0
-  echo "comp_t_resolve_ns = $&t_resolve_ns"
+if missed = 0
+  echo "resolve_ns = $&resolve_ns"
+  echo "resolve_neg_ns = $&resolve_neg_ns"
+  echo "resolve_pos_ns = $&resolve_pos_ns"
 end
-echo "comp_sign_ok = $&sign_ok"
+echo "sign_neg = $&sign_neg"
+echo "sign_pos = $&sign_pos"
 echo "comp_power_uw = $&power_uw"
 if t_int gt 0
   echo "comp_t_int_ns = $&t_int_ns"

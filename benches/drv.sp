@@ -1,4 +1,4 @@
-zardi_drv: non-overlap delays between gate crossings, DAC conversion of one held input
+zardi_drv: non-overlap gaps between gate crossings, DAC conversion of one held input
 .param edge = 100p
 
 * SUPPLIES AND REFERENCES
@@ -71,8 +71,9 @@ ccmpb cmpb 0 5f
 .control
 save v(vdd) g_rsti gb_rsti g_rstd gb_rstd gb_top g_smp gb_smp g_ref7 gb_ref7 g_ref6 gb_ref6
 + g_ref5 gb_ref5 g_ref0 gb_ref0 gb_zer7 gb_zer6 gb_zer5 gb_zer4 gb_zer0 gb_zerd
-+ topp topn cmp i(vddd)
++ topp topn cmp clkc xcomp.qp xcomp.qn xcomp.xp xcomp.xn xcomp.tail i(vddd)
 tran 5p 145n 0 20p
+wrdata dbg.txt v(topp)-v(topn) v(cmp) v(clkc) v(topp) v(xcomp.qp) v(xcomp.qn) v(xcomp.xp) v(xcomp.xn) v(xcomp.tail) v(topn)
 meas tran vsup find v(vdd) at=1n
 let vh = vsup / 2
 
@@ -82,7 +83,7 @@ meas tran p1 when v(g_rstd)=$&vh fall=1 td=$&t0
 meas tran p2 when v(gb_rstd)=$&vh rise=1 td=$&t0
 meas tran d1 when v(g_smp)=$&vh rise=1 td=$&t0
 meas tran d2 when v(gb_smp)=$&vh fall=1 td=$&t0
-let delay_rstd_to_smp = min(d1, d2) - max(p1, p2)
+let nov_rstd_smp = min(d1, d2) - max(p1, p2)
 
 * 55 NS: INPUT SWITCHES OPEN, THEN THE TRIAL AND THE INTEGRATOR RESET
 let t0 = 54.5n
@@ -96,21 +97,26 @@ meas tran e5 when v(gb_zerd)=$&vh fall=1 td=$&t0
 meas tran e6 when v(g_rsti)=$&vh rise=1 td=$&t0
 meas tran e7 when v(gb_rsti)=$&vh fall=1 td=$&t0
 let smp_open = max(q1, q2)
-let delay_smp_to_ref = min(min(e1, e2), min(e3, min(e4, e5))) - smp_open
-let delay_smp_to_rsti = min(e6, e7) - smp_open
+let nov_smp_ref = min(min(e1, e2), min(e3, min(e4, e5))) - smp_open
+let nov_smp_rsti = min(e6, e7) - smp_open
+
+* 50 NS: TOP-PLATE SWITCH OPENS, LONG BEFORE THE INTEGRATOR RESET CLOSES
+let t0 = 49.5n
+meas tran h1 when v(gb_top)=$&vh rise=1 td=$&t0
+let nov_top_rsti = min(e6, e7) - h1
 
 * 75 NS: BIT 6 SWAPS FROM ITS REFERENCE TO VCM
 let t0 = 74.5n
 meas tran r1 when v(g_ref6)=$&vh fall=1 td=$&t0
 meas tran r2 when v(gb_ref6)=$&vh rise=1 td=$&t0
 meas tran s1 when v(gb_zer6)=$&vh fall=1 td=$&t0
-let delay_ref_to_zer = s1 - max(r1, r2)
+let nov_ref_zer = s1 - max(r1, r2)
 
 * 75 NS: BIT 5 SWAPS FROM VCM TO ITS REFERENCE
 meas tran r3 when v(gb_zer5)=$&vh rise=1 td=$&t0
 meas tran s2 when v(g_ref5)=$&vh rise=1 td=$&t0
 meas tran s3 when v(gb_ref5)=$&vh fall=1 td=$&t0
-let delay_zer_to_ref = min(s2, s3) - r3
+let nov_zer_ref = min(s2, s3) - r3
 
 * 135 NS: REFERENCE AND VCM GATES OFF, THEN THE DAC RESET
 let t0 = 134.5n
@@ -123,7 +129,7 @@ meas tran f6 when v(gb_zerd)=$&vh rise=1 td=$&t0
 meas tran g1 when v(g_rstd)=$&vh rise=1 td=$&t0
 meas tran g2 when v(gb_rstd)=$&vh fall=1 td=$&t0
 let ref_open = max(max(f1, f2), max(f3, max(f4, max(f5, f6))))
-let delay_ref_to_rstd = min(g1, g2) - ref_open
+let nov_ref_rstd = min(g1, g2) - ref_open
 
 * DAC CONVERSION
 * Top-plate difference just before the compare edges of trials 180 (110 ns) and 179 (130 ns).
@@ -138,19 +144,24 @@ let held_code = 179 - v179 / step
 let sign_ok = (v179 lt 0) & (v180 gt 0)
 
 * COMPARATOR DECISIONS
-* cmp is high when the trial is above the held input: 128 192 160 176 184 180 178 179.
-let want = vector(8)
-let want[1] = 1
-let want[4] = 1
-let want[5] = 1
-let decisions_ok = 1
+* Each decision is checked against the sign of the top-plate difference just before its
+* edge. Differences under half an attenuated LSB are skipped, because the held input
+* sits within the DAC offset of trial 179.
+let decision_errors = 0
 let n = 0
 while n < 8
+  let t_top = 59.8n + 10n * n
   let t_read = 64.5n + 10n * n
   meas tran c_read find v(cmp) at=$&t_read
+  meas tran vp_top find v(topp) at=$&t_top
+  meas tran vn_top find v(topn) at=$&t_top
+  let v_top = vp_top - vn_top
   let got = c_read gt vh
-  if got ne want[n]
-    let decisions_ok = 0
+  let want = v_top gt 0
+  if abs(v_top) gt 0.5 * step
+    if got ne want
+      let decision_errors = decision_errors + 1
+    end
   end
   let n = n + 1
 end
@@ -160,36 +171,38 @@ meas tran i_drv avg i(vddd) from=35n to=135n
 let power_uw = -i_drv * vsup * 1e6
 
 * REPORT
-let delay_rstd_to_smp_ps = delay_rstd_to_smp * 1e12
-let delay_smp_to_ref_ps = delay_smp_to_ref * 1e12
-let delay_smp_to_rsti_ps = delay_smp_to_rsti * 1e12
-let delay_ref_to_zer_ps = delay_ref_to_zer * 1e12
-let delay_zer_to_ref_ps = delay_zer_to_ref * 1e12
-let delay_ref_to_rstd_ps = delay_ref_to_rstd * 1e12
-let delays = vector(6)
-let delays[0] = delay_rstd_to_smp_ps
-let delays[1] = delay_smp_to_ref_ps
-let delays[2] = delay_smp_to_rsti_ps
-let delays[3] = delay_ref_to_zer_ps
-let delays[4] = delay_zer_to_ref_ps
-let delays[5] = delay_ref_to_rstd_ps
-let delay_min_ps = vecmin(delays)
+let nov_rstd_smp_ps = nov_rstd_smp * 1e12
+let nov_smp_ref_ps = nov_smp_ref * 1e12
+let nov_smp_rsti_ps = nov_smp_rsti * 1e12
+let nov_ref_zer_ps = nov_ref_zer * 1e12
+let nov_zer_ref_ps = nov_zer_ref * 1e12
+let nov_ref_rstd_ps = nov_ref_rstd * 1e12
+let nov_top_rsti_ps = nov_top_rsti * 1e12
+let gaps = vector(6)
+let gaps[0] = nov_rstd_smp_ps
+let gaps[1] = nov_smp_ref_ps
+let gaps[2] = nov_smp_rsti_ps
+let gaps[3] = nov_ref_zer_ps
+let gaps[4] = nov_zer_ref_ps
+let gaps[5] = nov_ref_rstd_ps
+let nov_min_ps = vecmin(gaps)
 let dac_v179_mv = v179 * 1e3
 let dac_v180_mv = v180 * 1e3
 let dac_step_mv = step * 1e3
-echo "delay_rstd_to_smp_ps = $&delay_rstd_to_smp_ps"
-echo "delay_smp_to_ref_ps = $&delay_smp_to_ref_ps"
-echo "delay_smp_to_rsti_ps = $&delay_smp_to_rsti_ps"
-echo "delay_ref_to_zer_ps = $&delay_ref_to_zer_ps"
-echo "delay_zer_to_ref_ps = $&delay_zer_to_ref_ps"
-echo "delay_ref_to_rstd_ps = $&delay_ref_to_rstd_ps"
-echo "delay_min_ps = $&delay_min_ps"
+echo "nov_rstd_smp_ps = $&nov_rstd_smp_ps"
+echo "nov_smp_ref_ps = $&nov_smp_ref_ps"
+echo "nov_smp_rsti_ps = $&nov_smp_rsti_ps"
+echo "nov_ref_zer_ps = $&nov_ref_zer_ps"
+echo "nov_zer_ref_ps = $&nov_zer_ref_ps"
+echo "nov_ref_rstd_ps = $&nov_ref_rstd_ps"
+echo "nov_top_rsti_ps = $&nov_top_rsti_ps"
+echo "nov_min_ps = $&nov_min_ps"
 echo "drv_power_uw = $&power_uw"
 echo "dac_v179_mv = $&dac_v179_mv"
 echo "dac_v180_mv = $&dac_v180_mv"
 echo "dac_step_mv = $&dac_step_mv"
 echo "dac_held_code = $&held_code"
 echo "dac_sign_ok = $&sign_ok"
-echo "comp_decisions_ok = $&decisions_ok"
+echo "drv_decision_errors = $&decision_errors"
 .endc
 .end

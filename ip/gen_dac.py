@@ -15,9 +15,9 @@ FINGER_MAX = 5.0
 UNIT_WIDTH = {
     "smp": 0.25,   # TG, nmos l=0.3u and pmos l=0.13u
     "rst": 0.10,   # TG, same lengths
-    "refp": 0.04,  # pmos to vrefp
-    "refn": 0.05,  # nmos to vrefn
-    "zer": 0.13,   # pmos, well on vcm
+    "refp": 0.16,  # pmos to vrefp
+    "refn": 0.06,  # nmos to vrefn
+    "zer": 0.4,   # pmos, well on vcm
 }
 
 
