@@ -16,7 +16,7 @@ UNIT_WIDTH = {
     "smp": 0.25,   # TG, nmos l=0.3u and pmos l=0.13u
     "rst": 0.10,   # TG, same lengths
     "refp": 0.16,  # pmos to vrefp
-    "refn": 0.06,  # nmos to vrefn
+    "refn": 0.12,  # nmos to vrefn
     "zer": 0.4,   # pmos, well on vcm
 }
 

@@ -4,8 +4,22 @@
 * Nmos pair because the top plates sit near 0.45 to 0.65 V. L=0.3u conducts more than
 * minimum length at slow and cold (halo implant) and gives lower flicker and offset.
 xmt tail clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm1 xp inp tail vss sg13_lv_nmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xm2 xn inn tail vss sg13_lv_nmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xm1 dip inp tail vss sg13_lv_nmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xm2 din inn tail vss sg13_lv_nmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+
+* KICKBACK CASCODES
+* The pair's drains stay near vdd - Vth while xp and xn fall through the integration
+* phase, so little charge is kicked back into the floating DAC top plates.
+xc1 xp vdd dip vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xc2 xn vdd din vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+
+* KICKBACK CANCELLATION
+xkp1 clk inp cap_cmim w=1.15u l=1.15u
+xkp2 clk inp cap_cmim w=1.15u l=1.15u
+xkp3 clk inp cap_cmim w=1.15u l=1.15u
+xkn1 clk inn cap_cmim w=1.15u l=1.15u
+xkn2 clk inn cap_cmim w=1.15u l=1.15u
+xkn3 clk inn cap_cmim w=1.15u l=1.15u
 
 * CROSS-COUPLED LATCH
 xm3 qn qp xp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -44,6 +58,8 @@ cwxn xn vss 1f
 cwqp qp vss 2f
 cwqn qn vss 2f
 cwtail tail vss 1f
+cwdip dip vss 1f
+cwdin din vss 1f
 cwoutp outp vss 2f
 cwoutn outn vss 2f
 cwdp dp vss 1f
