@@ -31,7 +31,7 @@ ratp atp_s atp 100
 ratn atn_s atn 100
 catp atp 0 1p
 catn atn 0 1p
-vtsel tsel_s 0 pwl(0 0 136n 0 {136n+edge} {vdd})
+vtsel tsel_s 0 pwl(0 0 112n 0 {112n+edge} {vdd})
 rtsel tsel_s tsel 1k
 
 * CLOCK
@@ -40,8 +40,8 @@ rclk clks clk 300
 
 * LOGIC-LEVEL CONTROLS
 * First conversion from the DAC reset state: sample at 50 ns, then codes 0, 1, 64, 128,
-* 192 and 255 on the falling edges from 55 ns. The DAC resets at 135 ns, tsel is raised,
-* and the second conversion samples the test pins at 150 ns and applies codes 95, 96, 97,
+* 192 and 255 on the falling edges from 55 ns. tsel is raised at 112 ns, the DAC resets at
+* 135 ns, and the second conversion samples the test pins at 150 ns and applies codes 95, 96, 97,
 * 64 and 128 from 155 ns.
 vrsti rsti 0 pwl(0 {vdd} 0.1n {vdd} {0.1n+edge} 0 55n 0 {55n+edge} {vdd} 100n {vdd} {100n+edge} 0 155n 0 {155n+edge} {vdd})
 vrstd rstd 0 pwl(0 {vdd} 40n {vdd} {40n+edge} 0 135n 0 {135n+edge} {vdd} 140n {vdd} {140n+edge} 0)
@@ -81,9 +81,8 @@ ccmp cmp 0 5f
 ccmpb cmpb 0 3f
 
 .control
-save v(vdd) topp topn vip_s vin_s atp atn xdac.busp xdac.busn tsel xdac.tseli xdac.tselb
+save v(vdd) topp topn vip_s vin_s
 tran 5p 200n 0 20p
-wrdata dbg.txt v(topp) v(topn) v(atp) v(atn) v(xdac.busp) v(xdac.busn) v(xdac.tseli) v(xdac.tselb)
 meas tran vsup find v(vdd) at=1n
 meas tran vip_held find v(vip_s) at=1n
 meas tran vin_held find v(vin_s) at=1n

@@ -71,9 +71,8 @@ ccmpb cmpb 0 5f
 .control
 save v(vdd) g_rsti gb_rsti g_rstd gb_rstd gb_top g_smp gb_smp g_ref7 gb_ref7 g_ref6 gb_ref6
 + g_ref5 gb_ref5 g_ref0 gb_ref0 gb_zer7 gb_zer6 gb_zer5 gb_zer4 gb_zer0 gb_zerd
-+ topp topn cmp clkc xcomp.qp xcomp.qn xcomp.xp xcomp.xn xcomp.tail i(vddd)
++ topp topn cmp i(vddd)
 tran 5p 145n 0 20p
-wrdata dbg.txt v(topp)-v(topn) v(cmp) v(clkc) v(topp) v(xcomp.qp) v(xcomp.qn) v(xcomp.xp) v(xcomp.xn) v(xcomp.tail) v(topn)
 meas tran vsup find v(vdd) at=1n
 let vh = vsup / 2
 
