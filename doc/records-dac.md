@@ -1,0 +1,47 @@
+# DAC switch records
+
+## Switch conductance at ss_cold, 1.08 V
+
+Every switch of the DAC must conduct at its signal level in the slowest corner. The
+switch_sweep bench holds 1 mV across each switch, with its gate at the on level, and
+sweeps the signal from 0.40 to 0.85 V. The bottom-plate switches are taken at the size
+of one 16-unit group (bit 4), and the top-plate and input-select switches at full size.
+The table was made with:
+
+    signoff sim signoff/zardi.toml switch_sweep --corner ss_cold
+
+Conductance in uS:
+
+| Level (mV) | Input (smp) | DAC reset | vrefp pmos | vrefn nmos | Mid-scale pmos | Top plate | Input select |
+|---|---|---|---|---|---|---|---|
+| 400 | 1165 | 410 | 0.04 | 294 | 2.9 | 8.0 | 45240 |
+| 450 | 844 | 289 | 0.30 | 148 | 14.2 | 53.9 | 33040 |
+| 500 | 554 | 182 | 2.0 | 53.7 | 56.7 | 301 | 21954 |
+| 550 | 321 | 99.2 | 11.7 | 11.8 | 157 | 1080 | 12945 |
+| 600 | 192 | 59.7 | 45.4 | 1.8 | 317 | 2478 | 7763 |
+| 650 | 200 | 74.2 | 110 | 0.25 | 521 | 4340 | 7700 |
+| 700 | 312 | 124 | 198 | 0.03 | 751 | 6497 | 11712 |
+| 750 | 466 | 188 | 299 | 0.005 | 996 | 8810 | 17430 |
+| 800 | 635 | 257 | 409 | 0.0006 | 1245 | 11173 | 23726 |
+| 850 | 808 | 328 | 521 | 0.0001 | 1491 | 13507 | 30202 |
+
+Each switch works at its own level: the input and reset switches from 0.45 to 0.85 V,
+the vrefp pmos at 0.8 V, the vrefn nmos at 0.4 V, and the mid-scale and top-plate
+pmos at vcm (0.6 V). The bench prints the unit time constant (2 fF on its share of the
+group switch) at those levels:
+
+| Figure | Value at ss_cold | Meaning |
+|---|---|---|
+| tau_smp_ps | 167 | input switch, worst from 0.45 to 0.85 V |
+| tau_rst_ps | 536 | DAC reset, worst from 0.45 to 0.85 V, against a 5 ns reset phase |
+| tau_refp_ps | 78 | vrefp pmos at 0.8 V |
+| tau_refn_ps | 109 | vrefn nmos at 0.4 V |
+| tau_zer_ps | 101 | mid-scale pmos at 0.6 V |
+| g_top_us | 2478 | top-plate pmos at 0.6 V (about 400 ohm, 0.2 ns on the array) |
+| g_sel_min_us | 7700 | input select, worst from 0.45 to 0.85 V |
+
+The weakest point is the input transmission gate near 0.6 V, where both of its devices
+are close to threshold. Its 167 ps is still below a tenth of the 15 ns sampling phase.
+
+The integrator's reset gates are in zardi_intcap on the core branch and were not swept
+here.
