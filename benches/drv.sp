@@ -146,7 +146,10 @@ let sign_ok = (v179 lt 0) & (v180 gt 0)
 * Each decision is checked against the sign of the top-plate difference just before its
 * edge. Differences under half an attenuated LSB are skipped, because the held input
 * sits within the DAC offset of trial 179.
+* The kick is the move of the top-plate difference 250 ps after the edge, taken where
+* the difference is small, so that the attenuation by the pair's gate charge stays out.
 let decision_errors = 0
+let kick = 0
 let n = 0
 while n < 8
   let t_top = 59.8n + 10n * n
@@ -155,6 +158,12 @@ while n < 8
   meas tran vp_top find v(topp) at=$&t_top
   meas tran vn_top find v(topn) at=$&t_top
   let v_top = vp_top - vn_top
+  let t_kick = t_top + 0.45n
+  meas tran vp_kick find v(topp) at=$&t_kick
+  meas tran vn_kick find v(topn) at=$&t_kick
+  if abs(v_top) lt 10m
+    let kick = max(kick, abs(vp_kick - vn_kick - v_top))
+  end
   let got = c_read gt vh
   let want = v_top gt 0
   if abs(v_top) gt 0.5 * step
@@ -203,5 +212,7 @@ echo "dac_step_mv = $&dac_step_mv"
 echo "dac_held_code = $&held_code"
 echo "dac_sign_ok = $&sign_ok"
 echo "drv_decision_errors = $&decision_errors"
+let kick_mv = kick * 1e3
+echo "drv_kick_mv = $&kick_mv"
 .endc
 .end

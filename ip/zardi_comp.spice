@@ -14,12 +14,11 @@ xc1 xp vdd dip vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd
 xc2 xn vdd din vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 * KICKBACK CANCELLATION
-xkp1 clk inp cap_cmim w=1.15u l=1.15u
-xkp2 clk inp cap_cmim w=1.15u l=1.15u
-xkp3 clk inp cap_cmim w=1.15u l=1.15u
-xkn1 clk inn cap_cmim w=1.15u l=1.15u
-xkn2 clk inn cap_cmim w=1.15u l=1.15u
-xkn3 clk inn cap_cmim w=1.15u l=1.15u
+* Nmos gate capacitors with source and drain on clk. Their channel vanishes as clk rises
+* and hands gate charge back to the input as the pair draws it, and both follow Vth
+* over the corners. A quarter of the pair's gate area leaves about 1 mV of kick at tt.
+xkp clk inp clk vss sg13_lv_nmos w=4.00u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xkn clk inn clk vss sg13_lv_nmos w=4.00u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * CROSS-COUPLED LATCH
 xm3 qn qp xp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

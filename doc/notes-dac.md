@@ -19,16 +19,19 @@ the failures met while bringing the three blocks up, each with its cause and fix
 - Fix, in three parts:
   - nmos cascodes (gate on vdd) between the input pair and the latch, so that the pair's
     drains hold still while xp and xn fall through the integration phase;
-  - three 2 fF cap_cmim units from clk to each input, which push back about the charge
-    that the pair pulls when the tail turns on;
+  - an nmos gate capacitor on each input with source and drain on clk, a quarter of the
+    pair's gate area, which returns gate charge as clk rises. Three 2 fF cap_cmim units
+    from clk did the same at tt, but overcompensated by 14 mV at ss_cold and fell 10 mV
+    short at ff_hot, because the pair's charge follows Vth and a fixed capacitor does not;
   - the bottom-plate switches resized so that the vrefp pmos and the vrefn nmos have
     comparable conductance at their reference levels (refp 0.16 um, refn 0.12 um, and
-    mid-scale 0.4 um per unit).
-- What is left: the common-mode kick is about 2 mV at tt, and some mV at ss_cold and
-  ff_hot, where the cancellation charge and the kick do not scale alike. Its differential
-  part stays near 1 mV within 250 ps of the edge at those corners. The drv bench made no
-  wrong decision at tt, ss_cold and ff_hot, but a residual near half an LSB remains to be
-  measured in the channel bench.
+    mid-scale 0.4 um per unit). The balance cannot hold at every corner, because the
+    nmos gate drive (vdd - 0.4 V) moves with the supply and the pmos drive (0.8 V) does not.
+- What is left: the common-mode kick 250 ps after the edge is about -1 mV at tt, -4 mV
+  at ff_hot and +14 mV at ss_cold. The difference moves by a few percent of itself (the
+  pair's gate charge) plus a constant -0.3 mV at tt, -0.6 mV at ss_cold and -1.2 mV at
+  ff_hot. The constant part acts as a comparator offset and gives no wrong decision in
+  the drv bench at any of the three corners. The drv bench prints it as drv_kick_mv.
 
 ## Decision check in the drv bench
 
@@ -44,3 +47,13 @@ The comp bench now prints the resolve time and the decision sign for negative an
 positive inputs separately (resolve_neg_ns, resolve_pos_ns, sign_neg, sign_pos), each
 after a decision of the opposite sign. The input step is half an LSB times the
 top-plate attenuation that the dac bench measures (dac_gain_pct, about 88.6 %).
+
+## Test path sampled the wrong input
+
+- Symptom: with tsel high and 150 mV on atp/atn, the dac bench found the zero crossing
+  near code 105 in place of 96.
+- Cause: the tsel decode used minimum-size inverters to drive about 0.3 pF of select
+  gates (four 150 um switches), so tseli took more than 20 ns to rise, and the test
+  switches were still half off at the sampling instant.
+- Fix: the decode inverters are 2 um and 3 um wide. The bench also raises tsel 23 ns
+  before the DAC reset, since the pin is static in use.
