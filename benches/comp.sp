@@ -1,6 +1,6 @@
 zardi_comp: resolve time at half an LSB, decision sign, noise estimate
 * 0.5 LSB of 400 mV / 256, times the top-plate attenuation that the dac bench prints
-.param att = 0.886
+.param att = 0.863
 .param dv = {0.5 * 0.4 / 256 * att}
 .param big = 50m
 

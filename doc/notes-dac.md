@@ -46,7 +46,7 @@ the failures met while bringing the three blocks up, each with its cause and fix
 The comp bench now prints the resolve time and the decision sign for negative and
 positive inputs separately (resolve_neg_ns, resolve_pos_ns, sign_neg, sign_pos), each
 after a decision of the opposite sign. The input step is half an LSB times the
-top-plate attenuation that the dac bench measures (dac_gain_pct, about 88.6 %).
+top-plate attenuation that the dac bench measures (dac_gain_pct, 86.3 % at tt).
 
 ## Test path sampled the wrong input
 

@@ -52,34 +52,35 @@ At the other corners the same bench gives shorter time constants (worst tau_rst_
 ## Block benches at the three corners
 
 Made with `signoff sim signoff/zardi.toml BENCH --corner CORNER` for BENCH comp, drv
-and dac. The comparator's input step is 0.69 mV, half an LSB times the measured
-top-plate attenuation.
+and dac. The comparator's input step is 0.67 mV, half an LSB times the top-plate
+attenuation that the dac bench measures at tt.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| comp.resolve_ns | 0.76 | 1.51 | 0.52 |
-| comp.resolve_neg_ns | 0.66 | 1.33 | 0.44 |
-| comp.resolve_pos_ns | 0.76 | 1.51 | 0.52 |
+| comp.resolve_ns | 0.77 | 1.51 | 0.52 |
+| comp.resolve_neg_ns | 0.66 | 1.34 | 0.44 |
+| comp.resolve_pos_ns | 0.77 | 1.51 | 0.52 |
 | comp.sign_neg, comp.sign_pos | 1, 1 | 1, 1 | 1, 1 |
 | comp.comp_power_uw | 13.4 | 9.5 | 18.4 |
 | comp.comp_noise_uv (.noise estimate) | 211 | 172 | 252 |
 | drv.nov_rstd_smp_ps | 616 | 818 | 530 |
-| drv.nov_smp_ref_ps | 389 | 478 | 357 |
+| drv.nov_smp_ref_ps | 390 | 477 | 357 |
 | drv.nov_smp_rsti_ps | 590 | 773 | 511 |
-| drv.nov_top_rsti_ps | 5678 | 5904 | 5587 |
-| drv.nov_ref_zer_ps | 670 | 891 | 579 |
+| drv.nov_top_rsti_ps | 5678 | 5903 | 5587 |
+| drv.nov_ref_zer_ps | 671 | 891 | 579 |
 | drv.nov_zer_ref_ps | 499 | 628 | 450 |
-| drv.nov_ref_rstd_ps | 627 | 822 | 546 |
-| drv.drv_power_uw | 30.6 | 23.8 | 40.1 |
+| drv.nov_ref_rstd_ps | 627 | 822 | 547 |
+| drv.drv_power_uw | 31.5 | 24.4 | 41.5 |
 | drv.drv_decision_errors | 0 | 0 | 0 |
-| dac.dac_gain_pct | 87.5 | 88.4 | 86.5 |
-| dac.dac_offset_lsb | -0.01 | -0.02 | -0.06 |
-| dac.dac_err_lsb | 0.07 | 0.05 | 0.08 |
-| dac.dac_test_code | 95.99 | 96.00 | 96.02 |
+| drv.drv_kick_mv | 0.62 | 0.73 | 1.56 |
+| dac.dac_gain_pct | 86.3 | 87.4 | 85.1 |
+| dac.dac_offset_lsb | -0.01 | -0.01 | -0.05 |
+| dac.dac_err_lsb | 0.08 | 0.05 | 0.08 |
+| dac.dac_test_code | 95.99 | 95.99 | 96.01 |
 
 The comparator was also run at ff_hot with the supply at 1.08 V (`--at vdd=1.08`):
-resolve_ns 0.66, both signs right, 222 uV of noise.
+resolve_ns 0.66, both signs right, 223 uV of noise.
 
-The comparator and drivers together take 44 uW at tt, above the 40 uW that the plan
+The comparator and drivers together take 45 uW at tt, above the 40 uW that the plan
 gave the comparator, DAC and drivers. Most of the driver power goes into the
 integrator reset lines (200 fF each) and the DAC's input switch gates.
