@@ -12,12 +12,14 @@ W_MIN = 0.15
 FINGER_MAX = 5.0
 
 # Switch width per unit capacitor (um)
+# The vrefp pmos and vrefn nmos are sized for similar conductance at their reference
+# levels, so that the comparator's common-mode kick on the top plates stays common mode.
 UNIT_WIDTH = {
     "smp": 0.25,   # TG, nmos l=0.3u and pmos l=0.13u
     "rst": 0.10,   # TG, same lengths
     "refp": 0.16,  # pmos to vrefp
     "refn": 0.12,  # nmos to vrefn
-    "zer": 0.4,   # pmos, well on vcm
+    "zer": 0.4,    # pmos, well on vcm
 }
 
 
