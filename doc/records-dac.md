@@ -78,8 +78,19 @@ attenuation that the dac bench measures at tt.
 | dac.dac_err_lsb | 0.08 | 0.05 | 0.08 |
 | dac.dac_test_code | 95.99 | 95.99 | 96.01 |
 
-The comparator was also run at ff_hot with the supply at 1.08 V (`--at vdd=1.08`):
-resolve_ns 0.66, both signs right, 223 uV of noise.
+The three benches were also run at ff_hot with the supply at 1.08 V (`--at vdd=1.08`),
+the fast and hot crossing at low supply:
+
+| Figure | ff_hot, 1.08 V |
+|---|---|
+| comp.resolve_ns | 0.66 |
+| comp.sign_neg, comp.sign_pos | 1, 1 |
+| comp.comp_noise_uv | 223 |
+| drv.nov_min_ps | 466 |
+| drv.drv_decision_errors | 0 |
+| drv.drv_kick_mv | 0.34 |
+| dac.dac_err_lsb | 0.07 |
+| dac.dac_test_code | 96.01 |
 
 The comparator and drivers together take 45 uW at tt, above the 40 uW that the plan
 gave the comparator, DAC and drivers. Most of the driver power goes into the
