@@ -75,8 +75,11 @@ xdac vip vin atp atn tsel topp topn vrefp vrefn vcm vcmo g_smp gb_smp g_rstd gb_
 
 * LOADS
 xcomp topp topn clkc cmp cmpb vdd 0 zardi_comp
-crsti g_rsti 0 200f
-crstib gb_rsti 0 200f
+* Integrator reset gate of zardi_intcap, its channel held at the output common mode
+xrstn outp_r g_rsti outn_r 0 sg13_lv_nmos w=160u l=0.13u ng=32 as=29.1p ad=27.2p ps=214.4u pd=170.9u
+xrstp outp_r gb_rsti outn_r vdd sg13_lv_pmos w=320u l=0.13u ng=64 as=57.9p ad=54.4p ps=425.7u pd=341.8u
+rrstp vcmo outp_r 1k
+rrstn vcmo outn_r 1k
 ccmp cmp 0 5f
 ccmpb cmpb 0 3f
 

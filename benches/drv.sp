@@ -57,14 +57,17 @@ xdrv rsti rstd top smp cnv b7 b6 b5 b4 b3 b2 b1 b0 clk
 + vddd 0 zardi_drv
 
 * LOADS
-* The DAC and comparator as in the converter; the integrator's reset gates as 200 fF a line.
+* The DAC and comparator as in the converter.
 xdac vip vin atp atn tsel topp topn vrefp vrefn vcm vcmo g_smp gb_smp g_rstd gb_rstd gb_top
 + g_ref7 gb_ref7 g_ref6 gb_ref6 g_ref5 gb_ref5 g_ref4 gb_ref4
 + g_ref3 gb_ref3 g_ref2 gb_ref2 g_ref1 gb_ref1 g_ref0 gb_ref0
 + gb_zer7 gb_zer6 gb_zer5 gb_zer4 gb_zer3 gb_zer2 gb_zer1 gb_zer0 gb_zerd vdd 0 zardi_dac
 xcomp topp topn clkc cmp cmpb vdd 0 zardi_comp
-crsti g_rsti 0 200f
-crstib gb_rsti 0 200f
+* Integrator reset gate of zardi_intcap, its channel held at the output common mode
+xrstn outp_r g_rsti outn_r 0 sg13_lv_nmos w=160u l=0.13u ng=32 as=29.1p ad=27.2p ps=214.4u pd=170.9u
+xrstp outp_r gb_rsti outn_r vdd sg13_lv_pmos w=320u l=0.13u ng=64 as=57.9p ad=54.4p ps=425.7u pd=341.8u
+rrstp vcmo outp_r 1k
+rrstn vcmo outn_r 1k
 ccmp cmp 0 5f
 ccmpb cmpb 0 5f
 

@@ -41,7 +41,7 @@ xck1 clk ck1 vdd vss zardi_drv_inv wn=0.6u wp=0.9u
 xck2 ck1 clkc vdd vss zardi_drv_inv wn=2u wp=3u
 
 * INTEGRATOR RESET
-* Sized for about 200 fF on each gate line of the integrator's reset switches.
+* Sized for the reset gate of zardi_intcap (160 um nmos, 320 um pmos).
 xlrsti rsti vdd sbrsti vdd vss zardi_drv_late
 xrsti1 sbrsti rsti1 vdd vss zardi_drv_inv wn=0.4u wp=0.6u
 xrsti2 rsti1 rsti2 vdd vss zardi_drv_inv wn=1.5u wp=2.2u
