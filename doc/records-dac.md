@@ -52,7 +52,8 @@ At the other corners the same bench gives shorter time constants (worst tau_rst_
 ## Block benches at the three corners
 
 Made with `signoff sim signoff/zardi.toml BENCH --corner CORNER` for BENCH comp, drv
-and dac. The comparator's input step is 0.67 mV, half an LSB times the top-plate
+and dac. The drv and dac benches load the integrator reset lines with copies of the
+reset gate of zardi_intcap (160 um nmos, 320 um pmos). The comparator's input step is 0.67 mV, half an LSB times the top-plate
 attenuation that the dac bench measures at tt.
 
 | Figure | tt | ss_cold | ff_hot |
@@ -65,12 +66,12 @@ attenuation that the dac bench measures at tt.
 | comp.comp_noise_uv (.noise estimate) | 211 | 172 | 252 |
 | drv.nov_rstd_smp_ps | 616 | 818 | 530 |
 | drv.nov_smp_ref_ps | 390 | 477 | 357 |
-| drv.nov_smp_rsti_ps | 590 | 773 | 511 |
+| drv.nov_smp_rsti_ps | 591 | 775 | 513 |
 | drv.nov_top_rsti_ps | 5678 | 5903 | 5587 |
 | drv.nov_ref_zer_ps | 671 | 891 | 579 |
 | drv.nov_zer_ref_ps | 499 | 628 | 450 |
 | drv.nov_ref_rstd_ps | 627 | 822 | 547 |
-| drv.drv_power_uw | 31.5 | 24.4 | 41.5 |
+| drv.drv_power_uw | 30.6 | 23.6 | 40.8 |
 | drv.drv_decision_errors | 0 | 0 | 0 |
 | drv.drv_kick_mv | 0.62 | 0.73 | 1.56 |
 | dac.dac_gain_pct | 86.3 | 87.4 | 85.1 |
@@ -92,6 +93,6 @@ the fast and hot crossing at low supply:
 | dac.dac_err_lsb | 0.07 |
 | dac.dac_test_code | 96.01 |
 
-The comparator and drivers together take 45 uW at tt, above the 40 uW that the plan
+The comparator and drivers together take 44 uW at tt, above the 40 uW that the plan
 gave the comparator, DAC and drivers. Most of the driver power goes into the
-integrator reset lines (200 fF each) and the DAC's input switch gates.
+integrator reset lines and the DAC's input switch gates.
