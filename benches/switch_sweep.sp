@@ -1,7 +1,8 @@
 zardi switches: on-conductance against signal level
-* Each switch is copied from ip/gen_dac.py at the size of one 16-unit group (bit 4) or,
-* for the top-plate and input-select switches, at full size. Every switch has 1 mV
-* across it at the swept signal level and its gate at the on level.
+* Each DAC switch is copied from ip/gen_dac.py at the size of one 16-unit group (bit 4)
+* or, for the top-plate and input-select switches, at full size. The integrator reset
+* gate is copied from zardi_intcap at full size. Every switch has 1 mV across it at the
+* swept signal level and its gate at the on level.
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -39,6 +40,11 @@ vsel sig sel_b dc 1m
 xseln sig vdd sel_b 0 sg13_lv_nmos w=150u l=0.3u ng=30 as=30p ad=28.5p ps=172u pd=161.4u
 xselp sig 0 sel_b vdd sg13_lv_pmos w=150u l=0.13u ng=30 as=30p ad=28.5p ps=172u pd=161.4u
 
+* INTEGRATOR RESET GATE OF ZARDI_INTCAP, TRANSMISSION GATE
+vint sig int_b dc 1m
+xintn sig vdd int_b 0 sg13_lv_nmos w=160u l=0.13u ng=32 as=29.1p ad=27.2p ps=214.4u pd=170.9u
+xintp sig 0 int_b vdd sg13_lv_pmos w=320u l=0.13u ng=64 as=57.9p ad=54.4p ps=425.7u pd=341.8u
+
 .control
 dc vsig 0.4 0.85 0.05
 let level = v(sig)
@@ -53,6 +59,7 @@ let g_refn = -i(vrefn) / 1m
 let g_zer = -i(vzer) / 1m
 let g_top = -i(vtop) / 1m
 let g_sel = -i(vsel) / 1m
+let g_int = -i(vint) / 1m
 
 let n = 0
 while n < length(level)
@@ -64,7 +71,8 @@ while n < length(level)
   let zer_us = g_zer[n] * 1e6
   let top_us = g_top[n] * 1e6
   let sel_us = g_sel[n] * 1e6
-  echo "level_mv $&v_mv smp $&smp_us rst $&rst_us refp $&refp_us refn $&refn_us zer $&zer_us top $&top_us sel $&sel_us"
+  let int_us = g_int[n] * 1e6
+  echo "level_mv $&v_mv smp $&smp_us rst $&rst_us refp $&refp_us refn $&refn_us zer $&zer_us top $&top_us sel $&sel_us int $&int_us"
   let n = n + 1
 end
 
@@ -85,5 +93,7 @@ echo "tau_refn_ps = $&tau_refn_ps"
 echo "tau_zer_ps = $&tau_zer_ps"
 echo "g_top_us = $&g_top_us"
 echo "g_sel_min_us = $&g_sel_min_us"
+let g_int_min_us = vecmin(g_int[1,9]) * 1e6
+echo "g_int_min_us = $&g_int_min_us"
 .endc
 .end

@@ -2,28 +2,30 @@
 
 ## Switch conductance at ss_cold, 1.08 V
 
-Every switch of the DAC must conduct at its signal level in the slowest corner. The
+Every switch of the DAC, and the integrator's reset gate, must conduct at its signal
+level in the slowest corner. The
 switch_sweep bench holds 1 mV across each switch, with its gate at the on level, and
 sweeps the signal from 0.40 to 0.85 V. The bottom-plate switches are taken at the size
 of one 16-unit group (bit 4), and the top-plate and input-select switches at full size.
-The table was made with:
+The integrator's reset gate is a copy of the transmission gate in zardi_intcap (160 um
+nmos, 320 um pmos, both l=0.13u). The table was made with:
 
     signoff sim signoff/zardi.toml switch_sweep --corner ss_cold
 
 Conductance in uS:
 
-| Level (mV) | Input (smp) | DAC reset | vrefp pmos | vrefn nmos | Mid-scale pmos | Top plate | Input select |
-|---|---|---|---|---|---|---|---|
-| 400 | 1165 | 410 | 0.04 | 294 | 2.9 | 8.0 | 45240 |
-| 450 | 844 | 289 | 0.30 | 148 | 14.2 | 53.9 | 33040 |
-| 500 | 554 | 182 | 2.0 | 53.7 | 56.7 | 301 | 21954 |
-| 550 | 321 | 99.2 | 11.7 | 11.8 | 157 | 1080 | 12945 |
-| 600 | 192 | 59.7 | 45.4 | 1.8 | 317 | 2478 | 7763 |
-| 650 | 200 | 74.2 | 110 | 0.25 | 521 | 4340 | 7700 |
-| 700 | 312 | 124 | 198 | 0.03 | 751 | 6497 | 11712 |
-| 750 | 466 | 188 | 299 | 0.005 | 996 | 8810 | 17430 |
-| 800 | 635 | 257 | 409 | 0.0006 | 1245 | 11173 | 23726 |
-| 850 | 808 | 328 | 521 | 0.0001 | 1491 | 13507 | 30202 |
+| Level (mV) | Input (smp) | DAC reset | vrefp pmos | vrefn nmos | Mid-scale pmos | Top plate | Input select | Integrator reset |
+|---|---|---|---|---|---|---|---|---|
+| 400 | 1165 | 410 | 0.04 | 294 | 2.9 | 8.0 | 45240 | 31564 |
+| 450 | 844 | 289 | 0.30 | 148 | 14.2 | 53.9 | 33040 | 17187 |
+| 500 | 554 | 182 | 2.0 | 53.7 | 56.7 | 301 | 21954 | 7324 |
+| 550 | 321 | 99.2 | 11.7 | 11.8 | 157 | 1080 | 12945 | 3322 |
+| 600 | 192 | 59.7 | 45.4 | 1.8 | 317 | 2478 | 7763 | 6025 |
+| 650 | 200 | 74.2 | 110 | 0.25 | 521 | 4340 | 7700 | 13800 |
+| 700 | 312 | 124 | 198 | 0.03 | 751 | 6497 | 11712 | 24590 |
+| 750 | 466 | 188 | 299 | 0.005 | 996 | 8810 | 17430 | 37133 |
+| 800 | 635 | 257 | 409 | 0.0006 | 1245 | 11173 | 23726 | 50608 |
+| 850 | 808 | 328 | 521 | 0.0001 | 1491 | 13507 | 30202 | 64430 |
 
 Each switch works at its own level: the input and reset switches from 0.45 to 0.85 V,
 the vrefp pmos at 0.8 V, the vrefn nmos at 0.4 V, and the mid-scale and top-plate
@@ -39,12 +41,13 @@ group switch) at those levels:
 | tau_zer_ps | 101 | mid-scale pmos at 0.6 V |
 | g_top_us | 2478 | top-plate pmos at 0.6 V (about 400 ohm, 0.2 ns on the array) |
 | g_sel_min_us | 7700 | input select, worst from 0.45 to 0.85 V |
+| g_int_min_us | 3322 | integrator reset gate, worst from 0.45 to 0.85 V (at 0.55 V, about 300 ohm) |
 
 The weakest point is the input transmission gate near 0.6 V, where both of its devices
-are close to threshold. Its 167 ps is still below a tenth of the 15 ns sampling phase.
+are close to threshold. Its 167 ps is about 1 % of the 15 ns sampling phase.
 
-The integrator's reset gates are in zardi_intcap on the core branch and were not swept
-here.
+The integrator's reset gate is weakest at 0.55 V, close to the output common mode, where
+it still gives about 300 ohm.
 
 At the other corners the same bench gives shorter time constants (worst tau_rst_ps is
 99 at tt and 49 at ff_hot).
