@@ -3,9 +3,8 @@
 ## Switch conductance at ss_cold, 1.08 V
 
 Every switch of the DAC, and the integrator's reset gate, must conduct at its signal
-level in the slowest corner. The
-switch_sweep bench holds 1 mV across each switch, with its gate at the on level, and
-sweeps the signal from 0.40 to 0.85 V. The bottom-plate switches are taken at the size
+level in the slowest corner. The switch_sweep bench holds 1 mV across each switch, with
+its gate at the on level, and sweeps the signal from 0.40 to 0.85 V. The bottom-plate switches are taken at the size
 of one 16-unit group (bit 4), and the top-plate and input-select switches at full size.
 The integrator's reset gate is a copy of the transmission gate in zardi_intcap (160 um
 nmos, 320 um pmos, both l=0.13u). The table was made with:
