@@ -28,16 +28,17 @@ the failures met while bringing the three blocks up, each with its cause and fix
     mid-scale 0.4 um per unit). The balance cannot hold at every corner, because the
     nmos gate drive (vdd - 0.4 V) moves with the supply and the pmos drive (0.8 V) does not.
 - What is left: the common-mode kick 250 ps after the edge is about -1 mV at tt, -4 mV
-  at ff_hot and +14 mV at ss_cold. The difference moves by a few percent of itself (the
-  pair's gate charge) plus a constant -0.3 mV at tt, -0.6 mV at ss_cold and -1.2 mV at
-  ff_hot. The constant part acts as a comparator offset and gives no wrong decision in
-  the drv bench at any of the three corners. The drv bench prints it as drv_kick_mv.
+  at ff_hot and +14 mV at ss_cold. The difference then moves by a few percent of itself
+  (the pair's gate charge) plus a nearly constant negative step. Where the difference is
+  small the move is at most 0.6 mV at tt, 0.7 mV at ss_cold and 1.6 mV at ff_hot, which
+  the drv bench prints as drv_kick_mv. The constant part acts as a comparator offset,
+  and the drv bench made no wrong decision at any of the three corners.
 
 ## Decision check in the drv bench
 
 - Symptom: the draft bench failed trial 179 at tt although the comparator was right.
-- Cause: the bench assumed the held input was exactly code 179.5, but the DAC's own
-  offset puts it within 0.05 mV of trial 179, so that decision is arbitrary.
+- Cause: the bench assumed the held input was exactly code 179.5, but the DAC's offset
+  at the time put it within 0.05 mV of trial 179, so that decision was arbitrary.
 - Fix: each decision is now checked against the sign of the top-plate difference just
   before its clock edge, and differences under half an attenuated LSB are skipped.
 
