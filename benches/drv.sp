@@ -147,8 +147,8 @@ let sign_ok = (v179 lt 0) & (v180 gt 0)
 
 * COMPARATOR DECISIONS
 * Each decision is checked against the sign of the top-plate difference just before its
-* edge. Differences under half an attenuated LSB are skipped, because the held input
-* sits within the DAC offset of trial 179.
+* edge. Differences under half an attenuated LSB are skipped, because the DAC offset can
+* put the held input that close to trial 179 or 180.
 * The kick is the move of the top-plate difference 250 ps after the edge, taken where
 * the difference is small, so that the attenuation by the pair's gate charge stays out.
 let decision_errors = 0
