@@ -12,12 +12,14 @@ W_MIN = 0.15
 FINGER_MAX = 5.0
 
 # Switch width per unit capacitor (um)
+# The vrefp pmos and vrefn nmos are sized for similar conductance at their reference
+# levels, so that the comparator's common-mode kick on the top plates stays common mode.
 UNIT_WIDTH = {
     "smp": 0.25,   # TG, nmos l=0.3u and pmos l=0.13u
     "rst": 0.10,   # TG, same lengths
-    "refp": 0.04,  # pmos to vrefp
-    "refn": 0.05,  # nmos to vrefn
-    "zer": 0.13,   # pmos, well on vcm
+    "refp": 0.16,  # pmos to vrefp
+    "refn": 0.12,  # nmos to vrefn
+    "zer": 0.4,    # pmos, well on vcm
 }
 
 
@@ -89,10 +91,11 @@ def netlist(source_name):
         ".subckt zardi_dac " + ports,
         "",
         "* TSEL DECODE",
-        mos("ntsel1", "nmos", "tselb", "tsel", "vss", "vss", 0.15, "0.13u"),
-        mos("ptsel1", "pmos", "tselb", "tsel", "vdd", "vdd", 0.22, "0.13u"),
-        mos("ntsel2", "nmos", "tseli", "tselb", "vss", "vss", 0.15, "0.13u"),
-        mos("ptsel2", "pmos", "tseli", "tselb", "vdd", "vdd", 0.22, "0.13u"),
+        "* Each inverter drives about 0.3 pF of select gates, so tsel settles in a few ns.",
+        mos("ntsel1", "nmos", "tselb", "tsel", "vss", "vss", 2, "0.13u"),
+        mos("ptsel1", "pmos", "tselb", "tsel", "vdd", "vdd", 3, "0.13u"),
+        mos("ntsel2", "nmos", "tseli", "tselb", "vss", "vss", 2, "0.13u"),
+        mos("ptsel2", "pmos", "tseli", "tselb", "vdd", "vdd", 3, "0.13u"),
         "",
         "* INPUT SELECT",
         "* The select gates are static, so these switches are wide at no switching cost.",
