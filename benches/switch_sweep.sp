@@ -11,8 +11,8 @@ vsig sig 0 0.6
 
 * INPUT SWITCH (SMP), TRANSMISSION GATE
 vsmp sig smp_b dc 1m
-xsmpn sig vdd smp_b 0 sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsmpp sig 0 smp_b vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsmpn sig vdd smp_b 0 sg13_lv_nmos w=1.92u l=0.3u ng=1 as=0.6528p ad=0.6528p ps=4.52u pd=4.52u
+xsmpp sig 0 smp_b vdd sg13_lv_pmos w=1.92u l=0.13u ng=1 as=0.6528p ad=0.6528p ps=4.52u pd=4.52u
 
 * DAC RESET, TRANSMISSION GATE
 vrst sig rst_b dc 1m
@@ -33,12 +33,12 @@ xzer sig 0 zer_b sig sg13_lv_pmos w=6.4u l=0.13u ng=2 as=2.176p ad=1.216p ps=14.
 
 * TOP PLATE, PMOS WITH ITS WELL ON VCM
 vtop sig top_b dc 1m
-xtop sig 0 top_b vcm sg13_lv_pmos w=50u l=0.13u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
+xtop sig 0 top_b vcm sg13_lv_pmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u
 
 * INPUT SELECT, TRANSMISSION GATE
 vsel sig sel_b dc 1m
-xseln sig vdd sel_b 0 sg13_lv_nmos w=150u l=0.3u ng=30 as=30p ad=28.5p ps=172u pd=161.4u
-xselp sig 0 sel_b vdd sg13_lv_pmos w=150u l=0.13u ng=30 as=30p ad=28.5p ps=172u pd=161.4u
+xseln sig vdd sel_b 0 sg13_lv_nmos w=30u l=0.3u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
+xselp sig 0 sel_b vdd sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
 
 * INTEGRATOR RESET GATE OF ZARDI_INTCAP, TRANSMISSION GATE
 vint sig int_b dc 1m

@@ -15,12 +15,24 @@ FINGER_MAX = 5.0
 # The vrefp pmos and vrefn nmos are sized for similar conductance at their reference
 # levels, so that the comparator's common-mode kick on the top plates stays common mode.
 UNIT_WIDTH = {
-    "smp": 0.25,   # TG, nmos l=0.3u and pmos l=0.13u
+    "smp": 0.12,   # TG, nmos l=0.3u and pmos l=0.13u
     "rst": 0.10,   # TG, same lengths
     "refp": 0.16,  # pmos to vrefp
     "refn": 0.12,  # nmos to vrefn
     "zer": 0.4,    # pmos, well on vcm
 }
+
+# Input path
+# The select and sampling switches are on the integrator outputs while the DAC is joined,
+# so their channel and junction capacitance adds to C_int. They are sized for a tracking
+# time constant near 0.55 ns at ss_cold, 1.08 V, which the 1.7 ns pulse gap before the
+# sampling instant settles to well under 0.1 LSB. The top-plate pmos is wide instead,
+# since its capacitance is on the top plate and not on the integrator.
+# At l=0.13u the nmos conducts worse at ss_cold than at l=0.3u, so the nmos stay long.
+SMP_NMOS_LENGTH = "0.3u"
+SELECT_WIDTH = 30
+SELECT_NMOS_LENGTH = "0.3u"
+TOP_WIDTH = 120
 
 
 def junctions(width, fingers):
@@ -61,7 +73,7 @@ def side_lines(side):
         for index in range(size):
             lines.append(f"xc{side}_{label}_{index} {top} {plate} cap_cmim w={UNIT_SIDE} l={UNIT_SIDE}")
 
-        lines.append(mos(f"ns{side}_{label}", "nmos", plate, "g_smp", bus, "vss", size * UNIT_WIDTH["smp"], "0.3u"))
+        lines.append(mos(f"ns{side}_{label}", "nmos", plate, "g_smp", bus, "vss", size * UNIT_WIDTH["smp"], SMP_NMOS_LENGTH))
         lines.append(mos(f"ps{side}_{label}", "pmos", plate, "gb_smp", bus, "vdd", size * UNIT_WIDTH["smp"], "0.13u"))
         lines.append(mos(f"nr{side}_{label}", "nmos", plate, "g_rstd", "vcmo", "vss", size * UNIT_WIDTH["rst"], "0.3u"))
         lines.append(mos(f"pr{side}_{label}", "pmos", plate, "gb_rstd", "vcmo", "vdd", size * UNIT_WIDTH["rst"], "0.13u"))
@@ -91,26 +103,26 @@ def netlist(source_name):
         ".subckt zardi_dac " + ports,
         "",
         "* TSEL DECODE",
-        "* Each inverter drives about 0.3 pF of select gates, so tsel settles in a few ns.",
+        "* Each inverter drives about 60 fF of select gates, so tsel settles within 1 ns.",
         mos("ntsel1", "nmos", "tselb", "tsel", "vss", "vss", 2, "0.13u"),
         mos("ptsel1", "pmos", "tselb", "tsel", "vdd", "vdd", 3, "0.13u"),
         mos("ntsel2", "nmos", "tseli", "tselb", "vss", "vss", 2, "0.13u"),
         mos("ptsel2", "pmos", "tseli", "tselb", "vdd", "vdd", 3, "0.13u"),
         "",
         "* INPUT SELECT",
-        "* The select gates are static, so these switches are wide at no switching cost.",
+        "* Narrow because they load the integrator outputs (see gen_dac.py).",
     ]
     for side, inner, test in (("p", "vip", "atp"), ("n", "vin", "atn")):
         bus = f"bus{side}"
-        out.append(mos(f"nmi{side}", "nmos", bus, "tselb", inner, "vss", 150, "0.3u"))
-        out.append(mos(f"pmi{side}", "pmos", bus, "tseli", inner, "vdd", 150, "0.13u"))
-        out.append(mos(f"nmt{side}", "nmos", bus, "tseli", test, "vss", 150, "0.3u"))
-        out.append(mos(f"pmt{side}", "pmos", bus, "tselb", test, "vdd", 150, "0.13u"))
+        out.append(mos(f"nmi{side}", "nmos", bus, "tselb", inner, "vss", SELECT_WIDTH, SELECT_NMOS_LENGTH))
+        out.append(mos(f"pmi{side}", "pmos", bus, "tseli", inner, "vdd", SELECT_WIDTH, "0.13u"))
+        out.append(mos(f"nmt{side}", "nmos", bus, "tseli", test, "vss", SELECT_WIDTH, SELECT_NMOS_LENGTH))
+        out.append(mos(f"pmt{side}", "pmos", bus, "tselb", test, "vdd", SELECT_WIDTH, "0.13u"))
 
     out += ["", "* TOP-PLATE SWITCHES",
             "* Pmos only, with the well on vcm: at 0.6 V an nmos barely conducts at slow and cold."]
     for side in ("p", "n"):
-        out.append(mos(f"pt{side}", "pmos", f"top{side}", "gb_top", "vcm", "vcm", 50, "0.13u"))
+        out.append(mos(f"pt{side}", "pmos", f"top{side}", "gb_top", "vcm", "vcm", TOP_WIDTH, "0.13u"))
 
     for side in ("p", "n"):
         out += side_lines(side)
