@@ -11,8 +11,8 @@ vsig sig 0 0.6
 
 * INPUT SWITCH (SMP), TRANSMISSION GATE
 vsmp sig smp_b dc 1m
-xsmpn sig vdd smp_b 0 sg13_lv_nmos w=1.92u l=0.3u ng=1 as=0.6528p ad=0.6528p ps=4.52u pd=4.52u
-xsmpp sig 0 smp_b vdd sg13_lv_pmos w=1.92u l=0.13u ng=1 as=0.6528p ad=0.6528p ps=4.52u pd=4.52u
+xsmpn sig vdd smp_b 0 sg13_lv_nmos w=3.20u l=0.3u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+xsmpp sig 0 smp_b vdd sg13_lv_pmos w=3.20u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
 
 * DAC RESET, TRANSMISSION GATE
 vrst sig rst_b dc 1m
@@ -33,12 +33,12 @@ xzer sig 0 zer_b sig sg13_lv_pmos w=6.4u l=0.13u ng=2 as=2.176p ad=1.216p ps=14.
 
 * TOP PLATE, PMOS WITH ITS WELL ON VCM
 vtop sig top_b dc 1m
-xtop sig 0 top_b vcm sg13_lv_pmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u
+xtop sig 0 top_b vcm sg13_lv_pmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
 
 * INPUT SELECT, TRANSMISSION GATE
 vsel sig sel_b dc 1m
-xseln sig vdd sel_b 0 sg13_lv_nmos w=30u l=0.3u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
-xselp sig 0 sel_b vdd sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
+xseln sig vdd sel_b 0 sg13_lv_nmos w=60u l=0.3u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+xselp sig 0 sel_b vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
 
 * INTEGRATOR RESET GATE OF ZARDI_INTCAP, TRANSMISSION GATE
 vint sig int_b dc 1m

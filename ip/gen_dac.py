@@ -15,7 +15,7 @@ FINGER_MAX = 5.0
 # The vrefp pmos and vrefn nmos are sized for similar conductance at their reference
 # levels, so that the comparator's common-mode kick on the top plates stays common mode.
 UNIT_WIDTH = {
-    "smp": 0.12,   # TG, nmos l=0.3u and pmos l=0.13u
+    "smp": 0.2,    # TG, nmos l=0.3u and pmos l=0.13u
     "rst": 0.10,   # TG, same lengths
     "refp": 0.16,  # pmos to vrefp
     "refn": 0.12,  # nmos to vrefn
@@ -24,15 +24,17 @@ UNIT_WIDTH = {
 
 # Input path
 # The select and sampling switches are on the integrator outputs while the DAC is joined,
-# so their channel and junction capacitance adds to C_int. They are sized for a tracking
-# time constant near 0.55 ns at ss_cold, 1.08 V, which the 1.7 ns pulse gap before the
-# sampling instant settles to well under 0.1 LSB. The top-plate pmos is wide instead,
-# since its capacitance is on the top plate and not on the integrator.
+# so their channel and junction capacitance adds to C_int. Their series resistance, about
+# 0.9 kohm at ss_cold with both sides near vcmo, delays the DAC's share of the ramp after
+# the reset opens and shows up as droop against the line of the first 5 ns. At these sizes
+# the droop stays under 0.5 % at ss_cold, and the tracking time constant at 1.08 V (0.4 ns)
+# settles within the 1.7 ns pulse gap before the sampling instant. The top-plate pmos is
+# wide instead, since its capacitance is on the top plate and not on the integrator.
 # At l=0.13u the nmos conducts worse at ss_cold than at l=0.3u, so the nmos stay long.
 SMP_NMOS_LENGTH = "0.3u"
-SELECT_WIDTH = 30
+SELECT_WIDTH = 60
 SELECT_NMOS_LENGTH = "0.3u"
-TOP_WIDTH = 120
+TOP_WIDTH = 100
 
 
 def junctions(width, fingers):
@@ -103,7 +105,7 @@ def netlist(source_name):
         ".subckt zardi_dac " + ports,
         "",
         "* TSEL DECODE",
-        "* Each inverter drives about 60 fF of select gates, so tsel settles within 1 ns.",
+        "* Each inverter drives about 0.12 pF of select gates, so tsel settles within 1 ns.",
         mos("ntsel1", "nmos", "tselb", "tsel", "vss", "vss", 2, "0.13u"),
         mos("ptsel1", "pmos", "tselb", "tsel", "vdd", "vdd", 3, "0.13u"),
         mos("ntsel2", "nmos", "tseli", "tselb", "vss", "vss", 2, "0.13u"),
