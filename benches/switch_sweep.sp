@@ -33,7 +33,7 @@ xzer sig 0 zer_b sig sg13_lv_pmos w=6.4u l=0.13u ng=2 as=2.176p ad=1.216p ps=14.
 
 * TOP PLATE, PMOS WITH ITS WELL ON VCM
 vtop sig top_b dc 1m
-xtop sig 0 top_b vcm sg13_lv_pmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
+xtop sig 0 top_b vcm sg13_lv_pmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 
 * INPUT SELECT, TRANSMISSION GATE
 vsel sig sel_b dc 1m

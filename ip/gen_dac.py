@@ -29,12 +29,13 @@ UNIT_WIDTH = {
 # the reset opens and shows up as droop against the line of the first 5 ns. At these sizes
 # the droop stays under 0.5 % at ss_cold, and the tracking time constant at 1.08 V (0.4 ns)
 # settles within the 1.7 ns pulse gap before the sampling instant. The top-plate pmos is
-# wide instead, since its capacitance is on the top plate and not on the integrator.
+# wider instead, since its capacitance is on the top plate and not on the integrator. At
+# 100 um it moved the sampled input by 0.3 LSB at tt, so it stops at 80 um.
 # At l=0.13u the nmos conducts worse at ss_cold than at l=0.3u, so the nmos stay long.
 SMP_NMOS_LENGTH = "0.3u"
 SELECT_WIDTH = 60
 SELECT_NMOS_LENGTH = "0.3u"
-TOP_WIDTH = 100
+TOP_WIDTH = 80
 
 
 def junctions(width, fingers):

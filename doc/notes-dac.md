@@ -58,3 +58,31 @@ top-plate attenuation that the dac bench measures (dac_gain_pct, 86.3 % at tt).
   switches were still half off at the sampling instant.
 - Fix: the decode inverters are 2 um and 3 um wide. The bench also raises tsel 23 ns
   before the DAC reset, since the pin is static in use.
+
+## Input path loaded the integrator outputs
+
+- Symptom: in the core's droop bench at tt, 30 mV of DC input held 205 mV after 50 ns
+  with the DAC joined, where the full-scale 300 mV was intended.
+- Cause: with the DAC joined, everything on the bus and the bottom plates is part of the
+  integrating capacitance. The four 150 um select switches a side (nmos at l=0.3u) and the
+  0.25 um a unit sampling switches added about 1.15 pF a side of channel and junction
+  capacitance (1.88 pF measured into vip at 10 MHz, against 0.61 pF for the array and
+  its wiring alone). The select switches had been made wide because their gates are static.
+- Fix: select switches 60 um, sampling switches 0.2 um a unit, and the top-plate pmos
+  widened from 50 um to 100 um, since its capacitance is on the top plate and not on the
+  integrator. The nmos keep l=0.3u: at l=0.13u they conduct less at ss_cold near 0.47 V.
+- Limit on the resize: the series resistance of the path, about 0.9 kohm at ss_cold with
+  both sides near vcmo, delays the DAC's share of the ramp after the reset opens. The droop
+  bench fits its line to the first 5 ns, so a slower path reads as droop at ss_cold:
+  30 um select and 0.15 um sampling switches gave 252 mV at tt but 1.6 % droop at ss_cold,
+  and 30 um with 0.12 um gave 255 mV and 1.9 %. The chosen sizes keep the droop under the
+  0.5 % stretch target.
+- What is left: even with no switch at all the array alone holds 291 mV at tt, since the
+  core's own output capacitance (reset gate, Gm and CMFB devices) is about 0.5 pF a side
+  more than the 2.3 pF of C_int. Reaching 300 mV needs a change in the core (a smaller
+  C_int or a larger gm1), not in the DAC.
+
+| Droop bench | v50 at tt (mV) | droop_pct at tt | v50 at ss_cold (mV) | droop_pct at ss_cold |
+|---|---|---|---|---|
+| 150 um select, 0.25 um a unit sampling switches | 205.0 | 0.16 | 200.2 | 0.01 |
+| 60 um select, 0.2 um a unit sampling switches | RESULT_TT_V50 | RESULT_TT_DROOP | RESULT_SS_V50 | RESULT_SS_DROOP |
