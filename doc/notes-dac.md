@@ -69,14 +69,16 @@ top-plate attenuation that the dac bench measures (dac_gain_pct, 86.3 % at tt).
   capacitance (1.88 pF measured into vip at 10 MHz, against 0.61 pF for the array and
   its wiring alone). The select switches had been made wide because their gates are static.
 - Fix: select switches 60 um, sampling switches 0.2 um a unit, and the top-plate pmos
-  widened from 50 um to 100 um, since its capacitance is on the top plate and not on the
-  integrator. The nmos keep l=0.3u: at l=0.13u they conduct less at ss_cold near 0.47 V.
+  widened from 50 um to 80 um, since its capacitance is on the top plate and not on the
+  integrator. At 100 um the top-plate pmos moved the sampled input by 0.3 LSB in the dac
+  bench at tt (dac_err_lsb 0.29), and at 50 um the droop at ss_cold rose to 0.65 %.
+  The nmos keep l=0.3u: at l=0.13u they conduct less at ss_cold near 0.47 V.
 - Limit on the resize: the series resistance of the path, about 0.9 kohm at ss_cold with
   both sides near vcmo, delays the DAC's share of the ramp after the reset opens. The droop
   bench fits its line to the first 5 ns, so a slower path reads as droop at ss_cold:
   30 um select and 0.15 um sampling switches gave 252 mV at tt but 1.6 % droop at ss_cold,
   and 30 um with 0.12 um gave 255 mV and 1.9 %. The chosen sizes keep the droop under the
-  0.5 % stretch target.
+  0.5 % stretch target, and 236 mV is 21 % short of 300 mV.
 - What is left: even with no switch at all the array alone holds 291 mV at tt, since the
   core's own output capacitance (reset gate, Gm and CMFB devices) is about 0.5 pF a side
   more than the 2.3 pF of C_int. Reaching 300 mV needs a change in the core (a smaller
@@ -85,4 +87,4 @@ top-plate attenuation that the dac bench measures (dac_gain_pct, 86.3 % at tt).
 | Droop bench | v50 at tt (mV) | droop_pct at tt | v50 at ss_cold (mV) | droop_pct at ss_cold |
 |---|---|---|---|---|
 | 150 um select, 0.25 um a unit sampling switches | 205.0 | 0.16 | 200.2 | 0.01 |
-| 60 um select, 0.2 um a unit sampling switches | RESULT_TT_V50 | RESULT_TT_DROOP | RESULT_SS_V50 | RESULT_SS_DROOP |
+| 60 um select, 0.2 um a unit sampling switches, 80 um top-plate pmos | 236.3 | 0.14 | 224.2 | 0.46 |
