@@ -120,3 +120,4 @@ v50 is the differential output 50 ns after the reset opens (300 mV intended).
 
 With the former input path (150 um select switches, 0.25 um a unit sampling switches) v50
 was 205.0 mV at tt and 200.2 mV at ss_cold, with droop_pct 0.16 and 0.01.
+At ff_hot the droop bench gives v50 253.1 mV and droop_pct 0.06 with the new input path.
