@@ -1,0 +1,176 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "channel_known.txt"
+
+spec = importlib.util.spec_from_file_location("channel_post", ROOT / "benches" / "channel_post.py")
+channel_post = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(channel_post)
+
+
+def run(text):
+    return dict(channel_post.figures(*channel_post.parse(text)))
+
+
+def known_text():
+    return CASE.read_text()
+
+
+def replace_field(text, period, key, value):
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:2] == ["window", str(period)]:
+            index = fields.index(key)
+            fields[index + 1] = str(value)
+            line = " ".join(fields)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def scale_held(text, factor):
+    for period in range(1, 11):
+        line = next(line for line in text.splitlines() if line.split()[:2] == ["window", str(period)])
+        fields = line.split()
+        held = float(fields[fields.index("held_mv") + 1])
+        text = replace_field(text, period, "held_mv", held * factor)
+    return text
+
+
+# KNOWN ANSWER
+# Level 5 holds 188.28125 mV, which is 120.5 LSB, and reads code 122, so its error is
+# 2.0 LSB. The endpoint line through codes 24 and 191 passes 119.43 at level 5.
+
+def test_known_answer():
+    result = run(known_text())
+    assert result["code_err_lsb"] == pytest.approx(2.0, abs=1e-9)
+    assert result["inl_lsb"] == pytest.approx(122 - (24 + 4 * 167 / 7), abs=1e-9)
+    assert result["code_top"] == 191
+    assert result["code_bottom"] == 24
+    assert result["code_zero"] == 2
+    assert result["tsel_err_lsb"] == pytest.approx(0.5, abs=1e-9)
+    assert result["code_lvl5"] == 122
+    assert result["held_lvl5_mv"] == pytest.approx(188.28125)
+    assert result["held_lvl8_mv"] == pytest.approx(300.0)
+    assert result["delay_rstd_to_smp_ps"] == pytest.approx(117)
+    assert result["delay_top_to_rsti_ps"] == pytest.approx(5030)
+    assert result["delay_smp_to_rsti_ps"] == pytest.approx(149)
+    assert result["power_uw"] == pytest.approx(1.2 * 150 + 0.8 * 10 - 0.4 * 5 + 0.6 * 2.5, abs=1e-9)
+
+
+def test_main_prints_each_figure_once(capsys):
+    assert channel_post.main(["channel_post.py", str(CASE)]) == 0
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert len(names) == len(set(names))
+    assert {"code_err_lsb", "inl_lsb", "power_uw", "code_lvl1", "held_lvl8_mv"} <= set(names)
+
+
+# FACTOR OF TWO AND SIGN
+
+def test_held_doubled_is_caught():
+    assert run(scale_held(known_text(), 2))["code_err_lsb"] > 100
+
+
+def test_held_halved_is_caught():
+    assert run(scale_held(known_text(), 0.5))["code_err_lsb"] > 50
+
+
+def test_held_sign_swapped_is_caught():
+    assert run(scale_held(known_text(), -1))["code_err_lsb"] > 300
+
+
+def test_current_sign_swapped_is_caught():
+    text = known_text().replace("vdd 1.2 150.0", "vdd 1.2 -150.0")
+    assert run(text)["power_uw"] == pytest.approx(-180 + 8 - 2 + 1.5)
+
+
+def test_tsel_code_off_by_one_lsb():
+    text = replace_field(known_text(), 10, "code", 97)
+    assert run(text)["tsel_err_lsb"] == pytest.approx(1.5)
+
+
+# WORST CASES IN BOTH ORDERS
+
+@pytest.mark.parametrize("first, second", [(2, 4), (4, 2)])
+def test_worst_code_error_in_either_window(first, second):
+    text = replace_field(known_text(), 5, "code", 120)
+    text = replace_field(text, 4, "code", 24 + first)
+    text = replace_field(text, 6, "code", 48 + second)
+    assert run(text)["code_err_lsb"] == pytest.approx(max(first, second) + 0.5)
+
+
+@pytest.mark.parametrize("first, second", [(90.0, 60.0), (60.0, 90.0)])
+def test_shortest_delay_in_either_window(first, second):
+    text = replace_field(known_text(), 3, "smp_to_rsti_ps", first)
+    text = replace_field(text, 7, "smp_to_rsti_ps", second)
+    assert run(text)["delay_smp_to_rsti_ps"] == pytest.approx(60.0)
+
+
+@pytest.mark.parametrize("low, high", [(3, 0), (0, 3)])
+def test_inl_picks_the_larger_bow(low, high):
+    text = replace_field(known_text(), 5, "code", 119)
+    text = replace_field(text, 6, "code", 48 + low)
+    text = replace_field(text, 8, "code", 72 - high)
+    line = {2: 24 + 167 / 7, 3: 24 + 2 * 167 / 7}
+    expected = max(abs(48 + low - line[2]), abs(72 - high - line[3]))
+    assert run(text)["inl_lsb"] == pytest.approx(expected)
+
+
+# MISSING AND GARBLED INPUT
+
+def fails(text, tmp_path, capsys):
+    path = tmp_path / "channel.txt"
+    path.write_text(text)
+    status = channel_post.main(["channel_post.py", str(path)])
+    return status != 0 and capsys.readouterr().out == ""
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert channel_post.main(["channel_post.py", str(tmp_path / "absent.txt")]) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_empty_file_fails(tmp_path, capsys):
+    assert fails("", tmp_path, capsys)
+
+
+@pytest.mark.parametrize("period", [1, 3, 4, 10])
+def test_missing_window_fails(period, tmp_path, capsys):
+    text = "\n".join(line for line in known_text().splitlines()
+                     if line.split()[:2] != ["window", str(period)])
+    assert fails(text, tmp_path, capsys)
+
+
+def test_repeated_level_fails(tmp_path, capsys):
+    assert fails(replace_field(known_text(), 6, "level", 5), tmp_path, capsys)
+
+
+def test_missing_supply_fails(tmp_path, capsys):
+    text = "\n".join(line for line in known_text().splitlines() if not line.startswith("supply"))
+    assert fails(text, tmp_path, capsys)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("held_mv 150.0", "held_mv"),
+    ("held_mv 150.0", "held_mv abc"),
+    ("held_mv 150.0", "held_mv nan"),
+    ("code 96", "code 96.4"),
+    ("code 96", "code 300"),
+    ("valid 1 code 96", "valid 0 code 96"),
+    ("level 4", "lvl 4"),
+    ("vrefp 0.8 10.0", "vrefp 0.8"),
+    ("window 2", "windw 2"),
+])
+def test_garbled_line_fails(old, new, tmp_path, capsys):
+    text = known_text()
+    assert old in text
+    assert fails(text.replace(old, new, 1), tmp_path, capsys)
+
+
+def test_truncated_line_fails(tmp_path, capsys):
+    text = known_text()
+    cut = text.index("smp_to_rsti_ps 156")
+    assert fails(text[:cut], tmp_path, capsys)
