@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -130,7 +131,8 @@ def figures(supply, windows):
 
 
 def main(argv):
-    path = Path(argv[1]) if len(argv) > 1 else Path("channel.txt")
+    # The post runs from the project root, and the deck writes its table in the run folder.
+    path = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "channel.txt"
     try:
         results = figures(*parse(path.read_text()))
     except (OSError, ChannelDataError) as error:
