@@ -2,6 +2,8 @@ ZARDI channel: eight-level sweep, test-pin window and power of the whole channel
 .param edge = 100p
 .param tp = {20n / 3}
 .param peak = 60m
+.param overrange = 0
+.csparam overrange = {overrange}
 
 * SUPPLY AND BIAS
 * ibias is drawn from the same supply, so power_uw counts it.
@@ -23,7 +25,8 @@ rclk clk_s clk 100
 * SQUARER MODEL
 * Pulses are centred on the start of every bit period, so each 50 ns window starts in
 * the middle of a pulse, ends in the middle of a gap and holds exactly 25 ns of pulse.
-* The level of the next period is set at 70 ns, which is the middle of a gap.
+* The level of the next period is set at 70 ns, which is the middle of a gap. With
+* overrange = 1 two more periods follow the test pin: 1.5 x full scale, then zero.
 vpulse pulse 0 pulse(0 1 {3 * tp / 4 - edge / 2} {edge} {edge} {tp / 2 - edge} {tp})
 vlevel level 0 pwl(0 0
 + 170n 0 {170n + edge} {4 * peak / 8}
@@ -34,7 +37,9 @@ vlevel level 0 pwl(0 0
 + 670n {2 * peak / 8} {670n + edge} {7 * peak / 8}
 + 770n {7 * peak / 8} {770n + edge} {3 * peak / 8}
 + 870n {3 * peak / 8} {870n + edge} {6 * peak / 8}
-+ 970n {6 * peak / 8} {970n + edge} 0)
++ 970n {6 * peak / 8} {970n + edge} 0
++ 1070n 0 {1070n + edge} {overrange * 12 * peak / 8}
++ 1170n {overrange * 12 * peak / 8} {1170n + edge} 0)
 bsqp sqp 0 v = v(vicm) + 0.5 * v(pulse) * v(level)
 bsqn sqn 0 v = v(vicm) - 0.5 * v(pulse) * v(level)
 rsqp sqp inp 2k
@@ -43,8 +48,8 @@ csqp inp 0 100f
 csqn inn 0 100f
 
 * TEST PIN
-* tsel rises early in the last bit period, while the DAC input switches are open.
-vtsel tsel_s 0 pwl(0 0 1010n 0 {1010n + edge} {vdd})
+* tsel is high from 10 ns into the tenth bit period until its conversion has ended.
+vtsel tsel_s 0 pwl(0 0 1010n 0 {1010n + edge} {vdd} 1137n {vdd} {1137n + edge} 0)
 rtsel tsel_s tsel 1k
 vatp atp_s 0 0.675
 vatn atn_s 0 0.525
@@ -98,16 +103,23 @@ rb2 l_b2 b2 1k
 rb1 l_b1 b1 1k
 rb0 l_b0 b0 1k
 
+* ACCURACY
+* ngspice drops the truncation-error tolerance to 1 when XSPICE devices are present,
+* which makes this run half as long again. The bridges carry only clean logic edges, so the
+* usual analog value of 7 is kept.
+.options xtrtol=7 reltol=1e-3
+
 .control
 set num_threads=1
 save vdd outp outn gb_top c7 c6 c5 c4 c3 c2 c1 c0 valid
 + xafe.g_rsti xafe.gb_rsti xafe.g_rstd xafe.gb_rstd xafe.g_smp xafe.gb_smp
 + i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
-tran 20p 1150n
+let periods = 10 + 2 * overrange
+let t_stop = periods * 100n + 138n
+tran 500p $&t_stop
 rusage time
 meas tran supply find v(vdd) at=1n
 let vh = supply / 2
-let lsb_mv = 400 / 256
 
 * POWER
 * Currents out of each source, averaged over the ten whole periods after the first.
@@ -122,8 +134,9 @@ let i_vcm_ua = -i_vcm * 1e6
 echo "supply vdd $&supply $&i_vdd_ua vrefp 0.8 $&i_vrefp_ua vrefn 0.4 $&i_vrefn_ua vcm 0.6 $&i_vcm_ua" > channel.txt
 
 * WINDOWS
-* Period 1 is the zero window, 2 to 9 the eight levels, 10 the test pin.
-let levels = 0 * vector(11)
+* Period 1 is the zero window, 2 to 9 the eight levels, 10 the test pin, and with
+* overrange 11 and 12 the two range windows, which go to their own table.
+let levels = 0 * vector(13)
 let levels[2] = 4
 let levels[3] = 8
 let levels[4] = 1
@@ -132,8 +145,9 @@ let levels[6] = 2
 let levels[7] = 7
 let levels[8] = 3
 let levels[9] = 6
+let levels[11] = 12
 let period = 1
-while period <= 10
+while period <= periods
   let start = period * 100n
   let level = levels[period]
   let tsel = period eq 10
@@ -163,8 +177,8 @@ while period <= 10
   let top_to_rsti_ps = (t_rsti - t_top) * 1e12
   let smp_to_rsti_ps = (t_rsti - max(t_open_n, t_open_p)) * 1e12
 
-  * Code, valid since 135 ns
-  let t_code = start + 145n
+  * Code, valid from 135 ns of the next period
+  let t_code = start + 137n
   meas tran v_valid find v(valid) at=$&t_code
   let code = 0
   let weight = 128
@@ -177,7 +191,16 @@ while period <= 10
   end
   let valid_ok = v_valid gt vh
 
-  echo "window $&period level $&level tsel $&tsel valid $&valid_ok code $&code held_mv $&held_mv rstd_to_smp_ps $&rstd_to_smp_ps top_to_rsti_ps $&top_to_rsti_ps smp_to_rsti_ps $&smp_to_rsti_ps" >> channel.txt
+  if period <= 10
+    echo "window $&period level $&level tsel $&tsel valid $&valid_ok code $&code held_mv $&held_mv rstd_to_smp_ps $&rstd_to_smp_ps top_to_rsti_ps $&top_to_rsti_ps smp_to_rsti_ps $&smp_to_rsti_ps" >> channel.txt
+  else
+    echo "window $&period level $&level valid $&valid_ok code $&code held_mv $&held_mv" >> channel_range.txt
+    if level gt 0
+      echo "code_overrange = $&code"
+    else
+      echo "code_zero_after_overrange = $&code"
+    end
+  end
   let period = period + 1
 end
 .endc

@@ -7,7 +7,7 @@ xbias ibias vicm vrn vrp vcmo vbp vbpc vdd vss zardi_bias
 
 * INTEGRATOR
 * The core's outputs are the DAC's vip/vin, so a positive input raises outp - outn.
-xcore inp inn outp outn vcmo g_rsti gb_rsti vrn vrp ibias vbp vbpc vdd vss zardi_core
+xcore inp inn outp outn vcmo g_rsti gb_rsti vrn vrp ibias vbp vbpc vicm vdd vss zardi_core
 
 * DAC
 xdac outp outn atp atn tsel topp topn vrefp vrefn vcm vcmo g_smp gb_smp g_rstd gb_rstd gb_top

@@ -1,0 +1,40 @@
+# SAR control and channel bench: design notes
+
+The SAR control (`rtl/zardi_sar.sv`) runs inside ngspice as a d_cosim instance on Icarus
+in the channel bench (`benches/channel.sp`). It reads the comparator through an
+adc_bridge and drives the logic-level inputs of zardi_drv through dac_bridges and 1 kohm,
+which stands for the output resistance of the logic's drivers. These notes keep the
+failures met while bringing the bench up, each with its cause and fix.
+
+## Operating point with the logic in Icarus
+
+- Symptom: the first channel run stopped with "Transient op failed, timestep too small",
+  and every node was nan.
+- Cause: d_cosim outputs are low during the operating point, because Icarus has not run
+  yet. With rsti, rstd and top low, the integrator runs open loop and the DAC's top and
+  bottom plates float, so the circuit has no well-posed DC solution.
+- Fix: the bench holds rsti, rstd and top high until 0.6 ns through a power-on source
+  (the larger of the bridge output and the power-on level). The SAR's own asynchronous
+  reset is asserted at 0.3 ns, so it has taken over before the power-on level falls.
+
+## Bridge and cosimulation delays
+
+- Symptom: in a first trial deck every control moved about 2 ns after its clock edge.
+- Cause: adc_bridge and d_cosim each default to a 1 ns delay.
+- Fix: rise_delay, fall_delay and the d_cosim delay are set to 10 ps. The logic's edges
+  then follow the clock crossing by about 90 ps, including the 100 ps bridge edge.
+
+## Run time
+
+- Symptom: a channel run of 1150 ns took 17 minutes at tt.
+- Cause: the print step of 20 ps also bounded the internal step, and ngspice lowers the
+  truncation-error tolerance (trtol) from 7 to 1 whenever XSPICE devices are present.
+- Fix: the step bound is 500 ps and `.options xtrtol=7` restores the usual tolerance.
+  On the first 200 ns at tt this took the run from 175 s to 50 s. Keeping reltol at 1e-4
+  was preferred over a further 25 % from reltol 1e-3.
+
+## Post script reading the wrong folder
+
+- Symptom: the post script found no table although the deck had written it.
+- Cause: a post script starts in the project root, not in the run folder.
+- Fix: the script reads `$SIGNOFF_DIR/channel.txt`.
