@@ -82,6 +82,8 @@ def parse(text):
             raise ChannelDataError(f"{where}: cannot read '{line.strip()}'")
     if supply is None:
         raise ChannelDataError("no supply line")
+    if supply["vdd"][1] <= 0:
+        raise ChannelDataError("vdd delivers no current, so the current's sign or unit is wrong")
     return supply, windows
 
 
@@ -126,7 +128,9 @@ def figures(supply, windows):
         out.append((f"delay_{delay}", min(window[delay] for window in windows)))
 
     # POWER
-    out.append(("power_uw", sum(volts * microamps for volts, microamps in supply.values())))
+    # A reference that sinks current counts as zero, because that current was drawn
+    # from vdd and is already counted there.
+    out.append(("power_uw", sum(volts * max(microamps, 0.0) for volts, microamps in supply.values())))
     return out
 
 

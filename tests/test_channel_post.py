@@ -58,7 +58,7 @@ def test_known_answer():
     assert result["delay_rstd_to_smp_ps"] == pytest.approx(117)
     assert result["delay_top_to_rsti_ps"] == pytest.approx(5030)
     assert result["delay_smp_to_rsti_ps"] == pytest.approx(149)
-    assert result["power_uw"] == pytest.approx(1.2 * 150 + 0.8 * 10 - 0.4 * 5 + 0.6 * 2.5, abs=1e-9)
+    assert result["power_uw"] == pytest.approx(1.2 * 150 + 0.8 * 10 + 0.6 * 2.5, abs=1e-9)
 
 
 def test_main_prints_each_figure_once(capsys):
@@ -82,9 +82,16 @@ def test_held_sign_swapped_is_caught():
     assert run(scale_held(known_text(), -1))["code_err_lsb"] > 300
 
 
-def test_current_sign_swapped_is_caught():
+def test_current_sign_swapped_fails(tmp_path, capsys):
     text = known_text().replace("vdd 1.2 150.0", "vdd 1.2 -150.0")
-    assert run(text)["power_uw"] == pytest.approx(-180 + 8 - 2 + 1.5)
+    assert fails(text, tmp_path, capsys)
+
+
+@pytest.mark.parametrize("vrefn_ua, vcm_ua", [(-5.0, 2.5), (2.5, -5.0)])
+def test_sinking_reference_counts_zero(vrefn_ua, vcm_ua):
+    text = known_text().replace("vrefn 0.4 -5.0 vcm 0.6 2.5", f"vrefn 0.4 {vrefn_ua} vcm 0.6 {vcm_ua}")
+    expected = 1.2 * 150 + 0.8 * 10 + 0.4 * max(vrefn_ua, 0) + 0.6 * max(vcm_ua, 0)
+    assert run(text)["power_uw"] == pytest.approx(expected)
 
 
 def test_tsel_code_off_by_one_lsb():
