@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl test pytest signoff clean
+.PHONY: all rtl test pytest signoff channel-range clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/zardi.toml channel --corner tt
@@ -23,6 +23,10 @@ pytest:
 
 signoff:
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# RECORDS OUTSIDE CI
+channel-range: rtl
+	$(SIGNOFF) sim benches/records.toml channel_range --corner tt --samples 0
 
 clean:
 	rm -rf build
