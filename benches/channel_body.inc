@@ -24,7 +24,8 @@ rclk clk_s clk 100
 * Pulses are centred on the start of every bit period, so each 50 ns window starts in
 * the middle of a pulse, ends in the middle of a gap and holds exactly 25 ns of pulse.
 * The level of the next period is set at 70 ns, which is the middle of a gap. With
-* overrange = 1 three more periods follow the test pin: 1.5 and 2.5 x full scale, then zero.
+* overrange = 1 four more periods follow the test pin: one with zero input while tsel
+* returns, then 1.5 and 2.5 x full scale, then zero.
 vpulse pulse 0 pulse(0 1 {3 * tp / 4 - edge / 2} {edge} {edge} {tp / 2 - edge} {tp})
 vlevel level 0 pwl(0 0
 + 170n 0 {170n + edge} {4 * peak / 8}
@@ -36,9 +37,9 @@ vlevel level 0 pwl(0 0
 + 770n {7 * peak / 8} {770n + edge} {3 * peak / 8}
 + 870n {3 * peak / 8} {870n + edge} {6 * peak / 8}
 + 970n {6 * peak / 8} {970n + edge} 0
-+ 1070n 0 {1070n + edge} {overrange * 12 * peak / 8}
-+ 1170n {overrange * 12 * peak / 8} {1170n + edge} {overrange * 20 * peak / 8}
-+ 1270n {overrange * 20 * peak / 8} {1270n + edge} 0)
++ 1170n 0 {1170n + edge} {overrange * 12 * peak / 8}
++ 1270n {overrange * 12 * peak / 8} {1270n + edge} {overrange * 20 * peak / 8}
++ 1370n {overrange * 20 * peak / 8} {1370n + edge} 0)
 bsqp sqp 0 v = v(vicm) + 0.5 * v(pulse) * v(level)
 bsqn sqn 0 v = v(vicm) - 0.5 * v(pulse) * v(level)
 rsqp sqp inp 2k
@@ -47,7 +48,9 @@ csqp inp 0 100f
 csqn inn 0 100f
 
 * TEST PIN
-* tsel is high from 10 ns into the tenth bit period until its conversion has ended.
+* tsel is high from 10 ns into the tenth bit period until its conversion has ended. The
+* select switches take about 20 ns to change over, and they join the test pin to the
+* integrator while they do, so the window after the test pin is not used.
 vtsel tsel_s 0 pwl(0 0 1010n 0 {1010n + edge} {vdd} 1137n {vdd} {1137n + edge} 0)
 rtsel tsel_s tsel 1k
 vatp atp_s 0 0.675
@@ -113,7 +116,7 @@ set num_threads=1
 save vdd outp outn gb_top c7 c6 c5 c4 c3 c2 c1 c0 valid
 + xafe.g_rsti xafe.gb_rsti xafe.g_rstd xafe.gb_rstd xafe.g_smp xafe.gb_smp
 + i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
-let periods = 10 + 3 * overrange
+let periods = 10 + 4 * overrange
 let t_stop = periods * 100n + 138n
 tran 500p $&t_stop
 rusage time
@@ -134,8 +137,8 @@ echo "supply vdd $&supply $&i_vdd_ua vrefp 0.8 $&i_vrefp_ua vrefn 0.4 $&i_vrefn_
 
 * WINDOWS
 * Period 1 is the zero window, 2 to 9 the eight levels, 10 the test pin, and with
-* overrange 11 to 13 the range windows, which go to their own table.
-let levels = 0 * vector(14)
+* overrange 12 to 14 the range windows, which go to their own table.
+let levels = 0 * vector(15)
 let levels[2] = 4
 let levels[3] = 8
 let levels[4] = 1
@@ -144,8 +147,8 @@ let levels[6] = 2
 let levels[7] = 7
 let levels[8] = 3
 let levels[9] = 6
-let levels[11] = 12
-let levels[12] = 20
+let levels[12] = 12
+let levels[13] = 20
 let period = 1
 while period <= periods
   let start = period * 100n
@@ -195,13 +198,13 @@ while period <= periods
     echo "window $&period level $&level tsel $&tsel valid $&valid_ok code $&code held_mv $&held_mv rstd_to_smp_ps $&rstd_to_smp_ps top_to_rsti_ps $&top_to_rsti_ps smp_to_rsti_ps $&smp_to_rsti_ps" >> channel.txt
   else
     echo "window $&period level $&level valid $&valid_ok code $&code held_mv $&held_mv" >> channel_range.txt
-    if level eq 12
+    if period eq 12
       echo "code_range_1p5 = $&code"
     end
-    if level eq 20
+    if period eq 13
       echo "code_range_2p5 = $&code"
     end
-    if level eq 0
+    if period eq 14
       echo "code_range_zero = $&code"
     end
   end

@@ -38,3 +38,17 @@ failures met while bringing the bench up, each with its cause and fix.
 - Symptom: the post script found no table although the deck had written it.
 - Cause: a post script starts in the project root, not in the run folder.
 - Fix: the script reads `$SIGNOFF_DIR/channel.txt`.
+
+## Test-pin select moving during a window
+
+- Symptom: in the first range run, a window at 1.5 x full scale held 426 mV but read
+  code 115. In the test-pin window the integrator, which should have held zero, held
+  51 mV.
+- Cause: tsel is a static pin, so zardi_dac decodes it with minimum inverters into wide
+  select switches, which take about 20 ns to change over. While they do, the test pin
+  and the integrator outputs are joined through the bus. The bench had dropped tsel at
+  137 ns of the test-pin period, so the next window's DAC sampled the bus at 180 mV,
+  still on its way from the test pin to the integrator. Code 115 is right for 180 mV.
+- Fix: the bench treats the window after the test pin as lost and starts the range
+  windows one period later. The test-pin window itself is unaffected, because the DAC
+  samples the test pin and the integrator is reset before the next window.
