@@ -71,9 +71,8 @@ ccmpb cmpb 0 5f
 .control
 save v(vdd) g_rsti gb_rsti g_rstd gb_rstd gb_top g_smp gb_smp g_ref7 gb_ref7 g_ref6 gb_ref6
 + g_ref5 gb_ref5 g_ref0 gb_ref0 gb_zer7 gb_zer6 gb_zer5 gb_zer4 gb_zer0 gb_zerd
-+ topp topn cmp clkc xcomp.qp xcomp.qn xcomp.xp xcomp.xn xcomp.tail i(vddd)
++ topp topn cmp i(vddd)
 tran 5p 145n 0 20p
-wrdata dbg.txt v(topp)-v(topn) v(cmp) v(clkc) v(topp) v(xcomp.qp) v(xcomp.qn) v(xcomp.xp) v(xcomp.xn) v(xcomp.tail) v(topn)
 meas tran vsup find v(vdd) at=1n
 let vh = vsup / 2
 
@@ -147,7 +146,10 @@ let sign_ok = (v179 lt 0) & (v180 gt 0)
 * Each decision is checked against the sign of the top-plate difference just before its
 * edge. Differences under half an attenuated LSB are skipped, because the held input
 * sits within the DAC offset of trial 179.
+* The kick is the move of the top-plate difference 250 ps after the edge, taken where
+* the difference is small, so that the attenuation by the pair's gate charge stays out.
 let decision_errors = 0
+let kick = 0
 let n = 0
 while n < 8
   let t_top = 59.8n + 10n * n
@@ -156,6 +158,12 @@ while n < 8
   meas tran vp_top find v(topp) at=$&t_top
   meas tran vn_top find v(topn) at=$&t_top
   let v_top = vp_top - vn_top
+  let t_kick = t_top + 0.45n
+  meas tran vp_kick find v(topp) at=$&t_kick
+  meas tran vn_kick find v(topn) at=$&t_kick
+  if abs(v_top) lt 10m
+    let kick = max(kick, abs(vp_kick - vn_kick - v_top))
+  end
   let got = c_read gt vh
   let want = v_top gt 0
   if abs(v_top) gt 0.5 * step
@@ -204,5 +212,7 @@ echo "dac_step_mv = $&dac_step_mv"
 echo "dac_held_code = $&held_code"
 echo "dac_sign_ok = $&sign_ok"
 echo "drv_decision_errors = $&decision_errors"
+let kick_mv = kick * 1e3
+echo "drv_kick_mv = $&kick_mv"
 .endc
 .end
