@@ -54,11 +54,15 @@ Command:
     make channel-range
 
 This runs `benches/channel_range.sp` through `benches/records.toml`, which is not one of
-the configurations in `signoff/` and is therefore outside CI. Three windows follow the
-sweep and the test pin.
+the configurations in `signoff/` and is therefore outside CI. After the sweep and the
+test pin, one window is left unused while tsel returns, and three windows follow. The
+run took 5 min 41 s (blocks at commit edea780).
 
-| Window | Held (mV) | Code | Expected |
-|---|---|---|---|
-| 1.5 x full scale | 426.5 | 115 | 255 |
-| 2.5 x full scale | 496.6 | 255 | 255 |
-| Zero, after the two above | 0.01 | 0 | 0 |
+| Window | Held (mV) | Held (LSB) | Code | Expected |
+|---|---|---|---|---|
+| 1.5 x full scale | 305.9 | 195.8 | 195 | 195 |
+| 2.5 x full scale | 496.6 | 317.8 | 255 | 255 (clamped) |
+| Zero, after the two above | 0.00 | 0.00 | 0 | 0 |
+
+Neither end wraps. Because Gm/C is low at tt, 1.5 x full scale stays inside the span, so
+the 2.5 x window was added to drive the held voltage past 400 mV and show the clamp at 255.
