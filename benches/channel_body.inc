@@ -90,7 +90,7 @@ bporrsti p_rsti 0 v = max(v(l_rsti), v(por))
 bporrstd p_rstd 0 v = max(v(l_rstd), v(por))
 bportop p_top 0 v = max(v(l_top), v(por))
 
-* Output resistance of the logic's drivers
+* LOGIC OUTPUT RESISTANCE
 rrsti p_rsti rsti 1k
 rrstd p_rstd rstd 1k
 rtop p_top top 1k
@@ -107,8 +107,9 @@ rb0 l_b0 b0 1k
 
 * ACCURACY
 * ngspice drops the truncation-error tolerance to 1 when XSPICE devices are present,
-* which makes this run half as long again. The bridges carry only clean logic edges, so the
-* usual analog value of 7 is kept.
+* which makes this run half as long again. The bridges carry only clean logic edges, so
+* the usual analog value of 7 is kept. reltol is relaxed to 1e-3 to keep one run within
+* six minutes. Against 1e-4 no code moved and no held voltage moved by 0.12 LSB or more.
 .options xtrtol=7 reltol=1e-3
 
 .control
