@@ -17,7 +17,10 @@ rvrefn vrefn_s vrefn 50
 rvcm vcm_s vcm 50
 
 * CLOCK
-vclk clk_s 0 pulse(0 {vdd} 0 {edge} {edge} {5n - edge} 10n)
+* The first rising edge is at 10 ns, so the SAR's reset at 0.3 ns comes before any edge.
+* An edge at 0 left the flops unknown until then, and the step that ngspice took back
+* at that reset stopped the Icarus shim with a time-reversal error.
+vclk clk_s 0 pulse(0 {vdd} 10n {edge} {edge} {5n - edge} 10n)
 rclk clk_s clk 100
 
 * SQUARER MODEL

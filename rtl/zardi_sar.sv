@@ -1,5 +1,5 @@
 // Switch sequencing and successive approximation for the ZARDI read-out channel.
-`timescale 1ns/1ps
+`timescale 1ns/10ps  // d_cosim tolerates ngspice taking back up to one precision step
 
 module zardi_sar (
   input  logic       clk,
