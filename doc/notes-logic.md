@@ -52,3 +52,15 @@ failures met while bringing the bench up, each with its cause and fix.
 - Fix: the bench treats the window after the test pin as lost and starts the range
   windows one period later. The test-pin window itself is unaffected, because the DAC
   samples the test pin and the integrator is reset before the next window.
+
+## Time reversal in the Icarus shim
+
+- Symptom: after the blocks were updated, every channel run printed "Error: time
+  reversal (2.68e-10->2.656e-10) in Icarus Shim VPI!" once, near 0.27 ns, and signoff
+  voided the run although the table was complete.
+- Cause: the clock rose at 0 ns, before the SAR's reset at 0.3 ns, so its outputs went
+  unknown and then settled at the reset. ngspice took back 2.4 ps of the step in which
+  this happened, after Icarus had already run to its end. The shim allows a take-back of
+  one Icarus time step only, which was 1 ps.
+- Fix: the clock's first rising edge is now at 10 ns, and zardi_sar's time precision is
+  10 ps. A 30 ns run and the full channel run show no such message.
