@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: all rtl test pytest signoff channel-range clean
 
 all: rtl
-	$(SIGNOFF) sim signoff/zardi.toml channel --corner tt
+	$(SIGNOFF) sim signoff/zardi.toml channel --corner tt --samples 0
 
 # SAR CONTROL FOR D_COSIM
 rtl: build/rtl/zardi_sar

@@ -41,6 +41,7 @@ Two commands do the set-up and the work on a fresh machine with the tools below:
 |---|---|
 | `make` | builds the SAR control from source and runs the eight-level sweep on transistors at the typical corner, printing each code beside its held voltage |
 | `make test` | the project's tests (pytest) and `signoff run` on each configuration in `signoff/` |
+| `make channel-range` | a record outside CI: the sweep at the typical corner followed by windows at 1.5 and 2.5 times full scale and at zero, where the codes must clamp at 255 above the span and read 0 at zero, without wrapping |
 
 `.ci/run` installs the Python packages in `requirements.txt` into `build/venv`, runs
 `make test` and prints `signoff/pending`, the list of rows not met yet and of parts not
