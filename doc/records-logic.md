@@ -1,56 +1,73 @@
 # SAR control and channel bench: records
 
-## Channel sweep at tt
+## Channel sweep at the three corners
 
-Command, from the project root after `make rtl`:
+Commands, from the project root after `make rtl` (CORNER is tt, ss_cold or ff_hot):
 
-    signoff sim signoff/zardi.toml channel --corner tt -j 2
+    signoff sim signoff/zardi.toml channel --corner CORNER --samples 0
 
 The whole channel is on transistors (schematics with estimated wiring) and the SAR
 control runs in Icarus. The held voltage is read when gb_top crosses mid-supply. The
-codes are the SAR's code outputs after valid. Blocks are those of commit 9c4c960.
+codes are the SAR's code outputs after valid. Blocks are those of commit 3e33ab8.
 
-| Level (eighths of full scale) | Held (mV) | Held (LSB) | Code |
+| Level (eighths of full scale) | tt held (mV) | tt code | ss_cold held (mV) | ss_cold code | ff_hot held (mV) | ff_hot code |
+|---|---|---|---|---|---|---|
+| 0 (zero window) | 0.0 | 0 | 0.0 | 0 | 0.0 | 0 |
+| 1 | 29.6 | 18 | 28.3 | 18 | 31.9 | 20 |
+| 2 | 59.1 | 37 | 56.4 | 35 | 63.7 | 40 |
+| 3 | 88.6 | 56 | 84.7 | 54 | 95.4 | 61 |
+| 4 | 118.2 | 75 | 111.6 | 71 | 127.5 | 81 |
+| 5 | 147.5 | 94 | 140.3 | 89 | 158.9 | 102 |
+| 6 | 176.8 | 113 | 168.5 | 107 | 190.4 | 121 |
+| 7 | 206.2 | 132 | 196.2 | 126 | 221.9 | 142 |
+| 8 | 235.8 | 151 | 223.1 | 142 | 253.7 | 162 |
+| Test pin, 150 mV | | 96 | | 95 | | 96 |
+
+| Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0 (zero window) | 0.00 | 0.00 | 0 |
-| 1 | 25.74 | 16.47 | 16 |
-| 2 | 51.51 | 32.97 | 33 |
-| 3 | 77.25 | 49.44 | 49 |
-| 4 | 102.71 | 65.73 | 66 |
-| 5 | 128.51 | 82.25 | 82 |
-| 6 | 154.22 | 98.70 | 98 |
-| 7 | 179.91 | 115.14 | 115 |
-| 8 | 205.33 | 131.41 | 131 |
-| Test pin, 150 mV | | 96.00 | 96 |
+| code_err_lsb | 0.62 | 0.92 | 0.82 |
+| inl_lsb | 0.00 | 1.71 | 0.86 |
+| tsel_err_lsb | 0.5 | 0.5 | 0.5 |
+| power_uw | 311.4 | 253.3 | 378.7 |
+| delay_rstd_to_smp_ps | 608 | 813 | 526 |
+| delay_smp_to_rsti_ps | 623 | 824 | 539 |
+| delay_top_to_rsti_ps | 5628 | 5853 | 5562 |
+| ngspice analysis time (s) | 198 | 209 | 187 |
 
-| Figure | Nominal | Mismatch samples 1 to 5 |
+Every row on the channel holds at each corner, apart from power at ff_hot, which the
+locked row judges at tt alone (`--corner` puts every row at the named corner). Note that
+code_err_lsb at ss_cold is 0.92 LSB against a limit of 1, so little margin is left there.
+
+Full scale holds 236 mV at tt against the planned 300 mV (code 151 against 192), so Gm/C
+is about 21 % below its target. The codes follow the held voltage at every corner.
+
+## Mismatch samples at tt
+
+Command:
+
+    signoff sim signoff/zardi.toml channel --corner tt -j 2
+
+This run used the blocks of commit 9c4c960, before the DAC's input path was narrowed.
+
+| Figure | Nominal | Samples 1 to 5 |
 |---|---|---|
 | code_err_lsb | 0.77 | 0.63, 2.34, 2.27, 4.00, 4.54 |
 | inl_lsb | 0.71 | 0.57, 0.86, 0.43, 0.86, 1.43 |
 | code_zero | 0 | 10, 0, 0, 3, 5 |
 | tsel_err_lsb | 0.5 | 0.5, 1.5, 1.5, 3.5, 4.5 |
 | power_uw | 312.6 | 307.3 to 315.8 |
-| delay_rstd_to_smp_ps | 619 | 607 to 617 |
-| delay_smp_to_rsti_ps | 614 | 590 to 629 |
-| delay_top_to_rsti_ps | 5684 | 5660 to 5689 |
 
-Every locked row of the channel holds at tt: function_tt and function (0.77 LSB, at most
-1), inl_tt and inl (0.71 LSB), inl_mismatch (1.43 LSB at worst, at most 3) and power
-(312.6 uW, at most 350).
-
-Full scale holds 205 mV against the planned 300 mV (code 131 against 192), so Gm/C is
-about 32 % below its target at tt. The codes follow the held voltage within 0.77 LSB.
-
-The mismatch samples show a converter offset of up to 4.5 LSB. In each sample the test
-pin's error (tsel_err_lsb) is close to the code error, so the offset lies in the DAC and
-the comparator, not in the integrator. No locked row bounds code_err_lsb under mismatch,
-but a sample like the fifth would fail function if it held at a corner.
+inl_mismatch held (1.43 LSB at worst, at most 3). The samples show a converter offset
+of up to 4.5 LSB. In each sample the test pin's error is close to the code error, so the
+offset lies in the DAC and the comparator, not in the integrator. No locked row bounds
+code_err_lsb under mismatch, but a sample like the fifth would fail function if it held
+at a corner.
 
 ## Run time
 
-The nominal run took 217 s of ngspice analysis time (3 min 37 s) and the mismatch samples
-213 to 240 s, two runs sharing the machine at a time. All are inside the 6-minute budget
-of one channel run. The whole command with its five samples took 11 min 23 s of wall time.
+One run takes 187 to 240 s of ngspice analysis time at any corner or sample, with two runs
+sharing the machine, so every run is inside the 6-minute budget. The whole tt command
+with its five mismatch samples took 11 min 23 s of wall time at two runs at a time.
 
 We compared reltol 1e-3, which the bench sets, against the configured 1e-4 on the same
 sweep (blocks of commit edea780). The codes were equal in every window and the held
