@@ -52,8 +52,8 @@ csqn inn 0 100f
 
 * TEST PIN
 * tsel is high from 10 ns into the tenth bit period until its conversion has ended. The
-* select switches take about 20 ns to change over, and they join the test pin to the
-* integrator while they do, so the window after the test pin is not used.
+* select switches join the test pin to the integrator while they change over, so the
+* window after the test pin is not used.
 vtsel tsel_s 0 pwl(0 0 1010n 0 {1010n + edge} {vdd} 1137n {vdd} {1137n + edge} 0)
 rtsel tsel_s tsel 1k
 vatp atp_s 0 0.675

@@ -51,7 +51,9 @@ failures met while bringing the bench up, each with its cause and fix.
   still on its way from the test pin to the integrator. Code 115 is right for 180 mV.
 - Fix: the bench treats the window after the test pin as lost and starts the range
   windows one period later. The test-pin window itself is unaffected, because the DAC
-  samples the test pin and the integrator is reset before the next window.
+  samples the test pin and the integrator is reset before the next window. The DAC's
+  tsel decode has since been made stronger, and the bench keeps the unused window as a
+  margin.
 
 ## Time reversal in the Icarus shim
 
