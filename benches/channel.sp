@@ -1,0 +1,4 @@
+ZARDI channel: eight-level sweep, test-pin window and power of the whole channel on transistors
+.param overrange = 0
+.include "$ROOT/benches/channel_body.inc"
+.end
