@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl test pytest signoff channel-range clean
+.PHONY: all rtl test pytest signoff channel-range channel-phase clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/zardi.toml channel --corner tt --samples 0
@@ -27,6 +27,9 @@ signoff:
 # RECORDS OUTSIDE CI
 channel-range: rtl
 	$(SIGNOFF) sim benches/records.toml channel_range --corner tt --samples 0
+
+channel-phase: rtl
+	$(SIGNOFF) sim benches/records.toml channel_phase --corner tt --samples 0
 
 clean:
 	rm -rf build

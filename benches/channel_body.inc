@@ -28,8 +28,9 @@ rclk clk_s clk 100
 * the middle of a pulse, ends in the middle of a gap and holds exactly 25 ns of pulse.
 * The level of the next period is set at 70 ns, which is the middle of a gap. With
 * overrange = 1 four more periods follow the test pin: one with zero input while tsel
-* returns, then 1.5 and 2.5 x full scale, then zero.
-vpulse pulse 0 pulse(0 1 {3 * tp / 4 - edge / 2} {edge} {edge} {tp / 2 - edge} {tp})
+* returns, then 1.5 and 2.5 x full scale, then zero. A phase of tp / 2 moves every
+* window to start in a gap and end in the middle of a pulse, with the same 25 ns of pulse.
+vpulse pulse 0 pulse(0 1 {3 * tp / 4 - edge / 2 + phase} {edge} {edge} {tp / 2 - edge} {tp})
 vlevel level 0 pwl(0 0
 + 170n 0 {170n + edge} {4 * peak / 8}
 + 270n {4 * peak / 8} {270n + edge} {8 * peak / 8}

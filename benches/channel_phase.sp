@@ -1,0 +1,5 @@
+ZARDI channel: the eight-level sweep with the pulse train moved by half a pulse period
+.param phase = {10n / 3}
+.param overrange = 0
+.include "$ROOT/benches/channel_body.inc"
+.end
