@@ -23,7 +23,7 @@ yet.
      - vrp at VDD - Vdsat,p - 30 mV from a replica, and vcmo at the middle of the replica's
        window.
      - gm_ac (swing_mv) and droop at every corner in CI. The operating-point table of the Gm
-       stack is in ``doc/design_notes.md``.
+       stack, with vds - vdsat of every device, is in ``doc/records-core.md``.
    * - R2
      - A fixed input common mode of 0.75 V with V_X at 0.3 V drives the input pair into
        triode at ff_hot and starves the tail at ss_cold.
@@ -31,7 +31,7 @@ yet.
      - vicm, vrn and vcmo come from replicas in zardi_bias and track Vth. The squarer follows
        vicm.
      - Operating-point table at ss_cold, ff_hot and ff 85 C 1.08 V (``benches/gm_op.sp``,
-       outside CI); gm_ac at every corner.
+       outside CI, in ``doc/records-core.md``); gm_ac at every corner in CI.
    * - R3
      - A swing row read as "centred on vcm" passes a cell that clips at 260 mV of unipolar
        output.
@@ -59,7 +59,9 @@ yet.
      - major
      - v_held is read when the top-plate gate crosses mid-supply, and the window ends in a
        pulse gap.
-     - channel (code_err_lsb). The half-period phase-shift run is not made yet.
+     - channel (code_err_lsb). The half-period phase-shift run (``make channel-phase``)
+       was made at tt and moves code_err from 0.62 to 1.42 LSB, because the DAC's input
+       path lags the ramping output. It is not mended yet and stands on the pending list.
    * - R7
      - A 50 ns window held 23.3 or 26.7 ns of pulse, and a +30 % Gm/C spread then clipped the
        8/8 level above code 255.
@@ -75,7 +77,8 @@ yet.
      - The residual is a gain error below 2 % at a pulse peak. Every switch conducts at its
        signal level at ss_cold and 1.08 V.
      - Conductance sweep of each switch from 0.45 to 0.85 V at ss_cold and 1.08 V
-       (``benches/switch_sweep.sp``, outside CI). The two-phase channel run is not made yet.
+       (``benches/switch_sweep.sp``, outside CI, in ``doc/records-dac.md``). The channel at
+       two pulse phases is the run of R6.
    * - R9
      - A small input pair has 3.4 mV of offset sigma, 22 LSB held, so a low sample clips
        the 1/8 level.
@@ -90,8 +93,9 @@ yet.
      - startup holds the reset through the ramp and releases it for one zero-input window.
        rst_n holds integrator and DAC in reset, and the first valid comes from the first
        whole window.
-     - startup at every corner and sar_reset in CI. The stuck-vcmfb run waits for the
-       planted circuit faults.
+     - startup at every corner and sar_reset in CI. The stuck-vcmfb run
+       (``benches/startup_stuck.sp``) was made once at tt outside CI and withholds cm_err_mv
+       as it must.
    * - R11
      - A 1.14 x 1.14 um MIM is under the 1.30 um2 of rule MIM.f.
      - minor
