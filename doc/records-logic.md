@@ -47,21 +47,21 @@ Command:
 
     signoff sim signoff/zardi.toml channel --corner tt -j 2
 
-This run used the blocks of commit 9c4c960, before the DAC's input path was narrowed.
+Blocks of commit 3e33ab8.
 
 | Figure | Nominal | Samples 1 to 5 |
 |---|---|---|
-| code_err_lsb | 0.77 | 0.63, 2.34, 2.27, 4.00, 4.54 |
-| inl_lsb | 0.71 | 0.57, 0.86, 0.43, 0.86, 1.43 |
-| code_zero | 0 | 10, 0, 0, 3, 5 |
-| tsel_err_lsb | 0.5 | 0.5, 1.5, 1.5, 3.5, 4.5 |
-| power_uw | 312.6 | 307.3 to 315.8 |
+| code_err_lsb | 0.62 | 0.47, 2.24, 2.04, 4.49, 4.78 |
+| inl_lsb | 0.00 | 0.57, 0.71, 0.43, 0.57, 0.71 |
+| code_zero | 0 | 11, 0, 0, 3, 5 |
+| tsel_err_lsb | 0.5 | 0.5, 1.5, 1.5, 4.5, 4.5 |
+| power_uw | 311.4 | 306.2 to 314.9 |
 
-inl_mismatch held (1.43 LSB at worst, at most 3). The samples show a converter offset
-of up to 4.5 LSB. In each sample the test pin's error is close to the code error, so the
+inl_mismatch held (0.71 LSB at worst, at most 3). The samples show a converter offset
+of up to 4.8 LSB. In each sample the test pin's error is close to the code error, so the
 offset lies in the DAC and the comparator, not in the integrator. No locked row bounds
 code_err_lsb under mismatch, but a sample like the fifth would fail function if it held
-at a corner.
+at a corner. The samples ran for 219 to 250 s of analysis time each.
 
 ## Run time
 
