@@ -65,9 +65,9 @@ at a corner. The samples ran for 219 to 250 s of analysis time each.
 
 ## Run time
 
-One run takes 187 to 240 s of ngspice analysis time at any corner or sample, with two runs
+One run takes 187 to 250 s of ngspice analysis time at any corner or sample, with two runs
 sharing the machine, so every run is inside the 6-minute budget. The whole tt command
-with its five mismatch samples took 11 min 23 s of wall time at two runs at a time.
+with its five mismatch samples took 11 min 42 s of wall time at two runs at a time.
 
 We compared reltol 1e-3, which the bench sets, against the configured 1e-4 on the same
 sweep (blocks of commit edea780). The codes were equal in every window and the held
@@ -83,12 +83,12 @@ Command:
 This runs `benches/channel_range.sp` through `benches/records.toml`, which is not one of
 the configurations in `signoff/` and is therefore outside CI. After the sweep and the
 test pin, one window is left unused while tsel returns, and three windows follow. The
-run took 5 min 41 s (blocks at commit edea780).
+run took 5 min 22 s (blocks of commit 3e33ab8).
 
 | Window | Held (mV) | Held (LSB) | Code | Expected |
 |---|---|---|---|---|
-| 1.5 x full scale | 305.9 | 195.8 | 195 | 195 |
-| 2.5 x full scale | 496.6 | 317.8 | 255 | 255 (clamped) |
+| 1.5 x full scale | 349.8 | 223.9 | 224 | 223 or 224 |
+| 2.5 x full scale | 565.4 | 361.9 | 255 | 255 (clamped) |
 | Zero, after the two above | 0.00 | 0.00 | 0 | 0 |
 
 Neither end wraps. Because Gm/C is low at tt, 1.5 x full scale stays inside the span, so
