@@ -47,27 +47,27 @@ Command:
 
     signoff sim signoff/zardi.toml channel --corner tt -j 2
 
-This run used the blocks of commit 9c4c960, before the DAC's input path was narrowed.
+Blocks of commit 3e33ab8.
 
 | Figure | Nominal | Samples 1 to 5 |
 |---|---|---|
-| code_err_lsb | 0.77 | 0.63, 2.34, 2.27, 4.00, 4.54 |
-| inl_lsb | 0.71 | 0.57, 0.86, 0.43, 0.86, 1.43 |
-| code_zero | 0 | 10, 0, 0, 3, 5 |
-| tsel_err_lsb | 0.5 | 0.5, 1.5, 1.5, 3.5, 4.5 |
-| power_uw | 312.6 | 307.3 to 315.8 |
+| code_err_lsb | 0.62 | 0.47, 2.24, 2.04, 4.49, 4.78 |
+| inl_lsb | 0.00 | 0.57, 0.71, 0.43, 0.57, 0.71 |
+| code_zero | 0 | 11, 0, 0, 3, 5 |
+| tsel_err_lsb | 0.5 | 0.5, 1.5, 1.5, 4.5, 4.5 |
+| power_uw | 311.4 | 306.2 to 314.9 |
 
-inl_mismatch held (1.43 LSB at worst, at most 3). The samples show a converter offset
-of up to 4.5 LSB. In each sample the test pin's error is close to the code error, so the
+inl_mismatch held (0.71 LSB at worst, at most 3). The samples show a converter offset
+of up to 4.8 LSB. In each sample the test pin's error is close to the code error, so the
 offset lies in the DAC and the comparator, not in the integrator. No locked row bounds
 code_err_lsb under mismatch, but a sample like the fifth would fail function if it held
-at a corner.
+at a corner. The samples ran for 219 to 250 s of analysis time each.
 
 ## Run time
 
-One run takes 187 to 240 s of ngspice analysis time at any corner or sample, with two runs
+One run takes 187 to 250 s of ngspice analysis time at any corner or sample, with two runs
 sharing the machine, so every run is inside the 6-minute budget. The whole tt command
-with its five mismatch samples took 11 min 23 s of wall time at two runs at a time.
+with its five mismatch samples took 11 min 42 s of wall time at two runs at a time.
 
 We compared reltol 1e-3, which the bench sets, against the configured 1e-4 on the same
 sweep (blocks of commit edea780). The codes were equal in every window and the held
@@ -83,12 +83,12 @@ Command:
 This runs `benches/channel_range.sp` through `benches/records.toml`, which is not one of
 the configurations in `signoff/` and is therefore outside CI. After the sweep and the
 test pin, one window is left unused while tsel returns, and three windows follow. The
-run took 5 min 41 s (blocks at commit edea780).
+run took 5 min 22 s (blocks of commit 3e33ab8).
 
 | Window | Held (mV) | Held (LSB) | Code | Expected |
 |---|---|---|---|---|
-| 1.5 x full scale | 305.9 | 195.8 | 195 | 195 |
-| 2.5 x full scale | 496.6 | 317.8 | 255 | 255 (clamped) |
+| 1.5 x full scale | 349.8 | 223.9 | 224 | 223 or 224 |
+| 2.5 x full scale | 565.4 | 361.9 | 255 | 255 (clamped) |
 | Zero, after the two above | 0.00 | 0.00 | 0 | 0 |
 
 Neither end wraps. Because Gm/C is low at tt, 1.5 x full scale stays inside the span, so
