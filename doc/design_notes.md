@@ -33,12 +33,12 @@ and one at zero input.
 
 | Window | Held (mV) | Held (LSB) | Code |
 |---|---|---|---|
-| 1.5 x full scale | 305.9 | 195.8 | 195 |
-| 2.5 x full scale | 496.6 | 317.8 | 255 |
+| 1.5 x full scale | 349.8 | 223.9 | 224 |
+| 2.5 x full scale | 565.4 | 361.9 | 255 |
 | Zero, after the two above | 0.00 | 0.00 | 0 |
 
 Neither end wraps. Because Gm/C is low (below), 1.5 x full scale stays inside the 400 mV
-span and reads code 195 rather than 255, so the 2.5 x window was added to take the held
+span and reads code 224 rather than 255, so the 2.5 x window was added to take the held
 voltage past 400 mV and show the clamp at 255. The zero window of the sweep itself reads
 code 0 at every corner.
 
