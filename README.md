@@ -42,6 +42,7 @@ Two commands do the set-up and the work on a fresh machine with the tools below:
 | `make` | builds the SAR control from source and runs the eight-level sweep on transistors at the typical corner, printing each code beside its held voltage |
 | `make test` | the project's tests (pytest) and `signoff run` on each configuration in `signoff/` |
 | `make channel-range` | a record outside CI: the sweep at the typical corner followed by windows at 1.5 and 2.5 times full scale and at zero, where the codes must clamp at 255 above the span and read 0 at zero, without wrapping |
+| `make channel-phase` | a record outside CI: the sweep at the typical corner with the pulse train moved by half a pulse period, so every window ends in the middle of a pulse |
 
 `.ci/run` installs the Python packages in `requirements.txt` into `build/venv`, runs
 `make test` and prints `signoff/pending`, the list of rows not met yet and of parts not
@@ -61,4 +62,4 @@ on the pending list.
 | `benches/` | ngspice decks, their post scripts and the logic testbenches |
 | `signoff/` | `zardi.toml`, the locked limits and `pending` |
 | `tests/` | pytest for the measurement scripts, with inputs in `tests/cases/` |
-| `doc/` | `design_review.rst`, `design_notes.md` and the results-table writer |
+| `doc/` | `design_review.rst`, `design_notes.md`, the records made outside CI (`records-*.md`) and the results-table writer |
