@@ -68,10 +68,11 @@ Figures from `signoff run signoff/zardi.toml, 2026-12-25, all blocks as schemati
 
 <!-- end of results table -->
 
-Every row of the channel is met on the schematic. Full scale holds 236 mV at tt (code 151)
-rather than the planned 300 mV (code 192), because the outputs carry more capacitance than
-the plan allowed, and a window that ends in the middle of a pulse reads 1.42 LSB from its
-held voltage. These points, the rows not measured yet and the parts not built yet are in
+Every row of the channel is met on the schematic. In the channel run of the table above
+(schematic, tt), full scale holds 236 mV at code 151 rather than the planned 300 mV at
+code 192, because the outputs carry more capacitance than the plan allowed. In
+`make channel-phase` (schematic, tt), a window that ends in the middle of a pulse reads
+1.42 LSB from its held voltage. These points, the rows not measured yet and the parts not built yet are in
 `signoff/pending` and `doc/design_notes.md`.
 
 ## Use

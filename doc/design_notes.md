@@ -14,8 +14,8 @@ full tables, with the command that made each one, are in `records-core.md`,
 The gm_ac bench was run with the boost loops, and `gm_ac_fixed` with the cascode gates of
 a second Gm stack held at the voltages that the boost amplifiers give at vod = 0.
 
-    signoff sim signoff/zardi.toml gm_ac --corner tt
-    signoff sim signoff/zardi.toml gm_ac_fixed --corner tt
+    signoff sim signoff/zardi.toml gm_ac --corner CORNER
+    signoff sim signoff/zardi.toml gm_ac_fixed --corner CORNER
 
 | Corner | gain_db, boosted | gain_db, fixed gates |
 |---|---|---|
@@ -73,17 +73,21 @@ capacitance, which the next point already lacks.
 ### Open points
 
 - gm1/C_total is about 0.16 per ns at tt against 0.2, so full scale (30 mV) holds 236 mV
-  at code 151 in place of 300 mV at code 192. The DAC's input path and the core's own
-  devices load each output with about 3.7 pF against the 2.9 pF of the plan. Even with no
-  switch at all the array holds only 291 mV, so the fix lies in the core (a smaller C_int,
+  at code 151 in place of 300 mV at code 192 (`signoff run signoff/zardi.toml`, channel at
+  tt). The DAC's input path and the core's own devices load each output with about 3.7 pF
+  against the 2.9 pF of the plan. Even with no switch at all the array holds only 291 mV
+  (droop bench at tt, see the DAC notes), so the fix lies in the core (a smaller C_int,
   within the peak-before-rejoin limit, or a larger gm1 within the power row).
-- gm1 falls 1.18 % at 60 mV peak at ss_cold (gm_lin bench) against the 1 % budget.
+- gm1 falls 1.18 % at 60 mV peak at ss_cold against the 1 % budget (`signoff sim
+  signoff/zardi.toml gm_lin --corner ss_cold`).
 - The five mismatch samples at tt show a converter offset of up to 4.5 LSB in code_err
-  (the test pin's error follows it), so it lies in the DAC and the comparator. No locked
-  row bounds code_err under mismatch, and inl_mismatch holds at 0.71 LSB.
-- code_err_lsb at ss_cold is 0.92 against the limit of 1.
-- Power at tt is 311 uW of 350. The Gm cell takes about 180 uW against 140 budgeted, and
-  the comparator and drivers 44 uW against 40.
+  (`signoff sim signoff/zardi.toml channel --corner tt`, blocks of commit 9c4c960; the
+  test pin's error follows it), so it lies in the DAC and the comparator. No locked row
+  bounds code_err under mismatch, and inl_mismatch holds at 0.71 LSB.
+- code_err_lsb at ss_cold is 0.92 against the limit of 1, and power at tt is 311 uW of 350
+  (both from `signoff run signoff/zardi.toml`). The Gm cell takes about 180 uW against 140
+  budgeted, and the comparator and drivers 44 uW against 40 (block benches at tt, see the
+  records).
 
 ## Core and bias
 
@@ -109,6 +113,11 @@ zardi_dac in its joined state and feeds the input through the squarer model (2 k
 
 ### Failures met and their fixes
 
+- **Droop reported with a sign.** At tt the output ends 0.29 % above the line of the first
+  5 ns, because the switch capacitance on the outputs falls with voltage and the slope grows
+  over the window. The droop bench printed -0.29 %, which a limit of at most 2 % would pass
+  only by its sign. droop_pct is now the size of the error, and droop_signed_pct is printed
+  beside it.
 - **Reset gates to vcmo blinded the CMFB.** With the reset gates shorting each output to
   vcmo, the CMFB saw no error during reset, the Gm cell's current mismatch flowed into the
   85 kohm vcmo divider, and vcmo fell from 0.67 V to 0.52 V. After release both outputs ran
