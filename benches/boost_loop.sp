@@ -8,13 +8,9 @@ ZARDI cascode boost loop gains
 * when brk_k = 1: its aux input gets the DC of the sense node through 1 GH and the test
 * signal through 1 F. Every other loop is closed through 1 mohm.
 .param brk_na=0 brk_nb=0 brk_pa=0 brk_pb=0
-xstack inp inn outp outn vcmfb xa xb ya yb gna gnb gpa gpb ibias vdd 0 zardi_gm_stack
-xbn1 bin_na vrn gna vbp vdd 0 zardi_boostn
-xbn2 bin_nb vrn gnb vbp vdd 0 zardi_boostn
-xbp1 bin_pa vrp gpa ibias vbp vbpc vdd 0 zardi_boostp
-xbp2 bin_pb vrp gpb ibias vbp vbpc vdd 0 zardi_boostp
-xcmfb outp outn vcmo vcmfb ibias vbpc vicm vdd 0 zardi_cmfb
-xcap outp outn vcmo rst rstb vdd 0 zardi_intcap
+xcore inp inn outp outn vcmo rst rstb hold vrn vrp ibias vbp vbpc vicm
++ vcmfb vcmfb xa xb ya yb bin_na bin_nb bin_pa bin_pb vdd vdd vdd 0 zardi_core
+.include "$ROOT/ip/zardi_core.spice"
 
 lbna xa bin_na 1g
 rbna xa bin_na {1m + 1e12 * brk_na}
@@ -46,6 +42,7 @@ csrv vdiff 0 1
 * RESET OPEN
 vrst rst0 0 0
 rrst rst0 rst 100
+rhold rst0 hold 100
 vrstb rstb0 0 {vdd}
 rrstb rstb0 rstb 100
 

@@ -4,23 +4,24 @@ ZARDI CMFB loop gain
 .include "$ROOT/benches/core_env.inc"
 
 * CORE WITH THE CM LOOP BROKEN AT VCMFB
-* The CMFB drives vfb, which is loaded by dummies equal to the Gm cell's two PMOS sources.
-* The Gm cell's gates get the DC of vfb through 1 GH and the test signal through 1 F.
-xgm inp inn outp outn vgate vrn vrp ibias vbp vbpc vdd 0 zardi_gm
-xcmfb outp outn vcmo vfb ibias vbpc vicm vdd 0 zardi_cmfb
-xcap outp outn vcmo rst rstb vdd 0 zardi_intcap
-lbreak vfb vgate 1g
-cinj vgate inj 1
+* The CMFB output vfb keeps its own load, and the Gm cell's source gates vsrc get the DC
+* of vfb through 1 GH and the test signal through 1 F. The source gates' capacitance is
+* left on vsrc, so a dummy copy of the PMOS sources loads vfb in its place.
+xcore inp inn outp outn vcmo rst rstb hold vrn vrp ibias vbp vbpc vicm
++ vfb vsrc xa xb ya yb xa xb ya yb vdd vdd vdd 0 zardi_core
+.include "$ROOT/ip/zardi_core.spice"
+lbreak vfb vsrc 1g
+cinj vsrc inj 1
 vinj inj 0 dc 0 ac 1
 edummy ydummy 0 vrp 0 1
-xdummy1 ydummy vfb vdd vdd sg13_lv_pmos w=72.3u l=0.5u ng=14 as=14.7p ad=14.7p ps=84.6u pd=84.6u
-xdummy2 ydummy vfb vdd vdd sg13_lv_pmos w=72.3u l=0.5u ng=14 as=14.7p ad=14.7p ps=84.6u pd=84.6u
-cwvfb vfb 0 5f
+xdummy1 ydummy vfb vdd vdd sg13_lv_pmos w=144u l=1u ng=16 as=36p ad=27.4p ps=224u pd=150u
+xdummy2 ydummy vfb vdd vdd sg13_lv_pmos w=144u l=1u ng=16 as=36p ad=27.4p ps=224u pd=150u
 
 * INPUT AND RESET
 vdiff vdiff 0 0
 vrst rst0 0 0
 rrst rst0 rst 100
+rhold rst0 hold 100
 vrstb rstb0 0 {vdd}
 rrstb rstb0 rstb 100
 

@@ -4,15 +4,18 @@ ZARDI integrator droop at full scale
 .include "$ROOT/benches/core_env.inc"
 
 * CORE
-xcore inp inn outp outn vcmo rst rstb vrn vrp ibias vbp vbpc vicm vdd 0 zardi_core
+xcore inp inn outp outn vcmo rst rstb hold vrn vrp ibias vbp vbpc vicm
++ vcmfb vcmfb xa xb ya yb xa xb ya yb vdd vdd vdd 0 zardi_core
 .include "$ROOT/ip/zardi_core.spice"
 
 * FULL-SCALE DC INPUT
 vdiff vdiff 0 30m
 
 * RESET RELEASE AT 10 NS
+* The input short stays open, so the input is settled at its DC level when the reset opens.
 vrst rst0 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 rrst rst0 rst 100
+rhold hold 0 100
 vrstb rstb0 0 pwl(0 0 10n 0 10.1n {vdd})
 rrstb rstb0 rstb 100
 
@@ -29,12 +32,14 @@ let line0 = v1 - slope
 let line50 = v1 + 49 * slope
 let droop = 100 * (line50 - v50) / (line50 - line0)
 let droop_size = abs(droop)
+let held = 1000 * (v50 - line0)
 
 * The output can also end above the line, where the gain error is as large with the
 * other sign, so the row is judged on the size and the signed value is printed beside it.
 if (line50 - line0) > 0.05
   echo "droop_pct = $&droop_size"
   echo "droop_signed_pct = $&droop"
+  echo "held_mv = $&held"
 end
 .endc
 .end

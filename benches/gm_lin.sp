@@ -4,22 +4,28 @@ ZARDI Gm cell large-signal transconductance
 .include "$ROOT/benches/core_env.inc"
 
 * CORE
-xcore inp inn outp outn vcmo rst rstb vrn vrp ibias vbp vbpc vicm vdd 0 zardi_core
+xcore inp inn outp outn vcmo rst rstb hold vrn vrp ibias vbp vbpc vicm
++ vcmfb vcmfb xa xb ya yb xa xb ya yb vdd vdd vdd 0 zardi_core
 .include "$ROOT/ip/zardi_core.spice"
 
-* RESET HELD
-* The reset gate carries the differential current, so both outputs stay near vcmo at every input.
+* OUTPUTS HELD AT VCMO
+* The output currents are read in the holding sources, because the extracted core's devices
+* cannot be probed. The reset gate and the input short are open.
 vdiff vdiff 0 0
-vrst rst0 0 {vdd}
+vrst rst0 0 0
 rrst rst0 rst 100
-vrstb rstb0 0 0
+rhold rst0 hold 100
+vrstb rstb0 0 {vdd}
 rrstb rstb0 rstb 100
+ehold vhold 0 vcmo 0 1
+vop outp vhold 0
+von outn vhold 0
 
 .control
 set num_threads=1
-save @n.xcore.xgm.xstack.xmncas1.nsg13_lv_nmos[ids] @n.xcore.xgm.xstack.xmncas2.nsg13_lv_nmos[ids]
+save i(vop) i(von)
 dc vdiff -0.004 0.064 0.004
-let idiff = @n.xcore.xgm.xstack.xmncas1.nsg13_lv_nmos[ids] - @n.xcore.xgm.xstack.xmncas2.nsg13_lv_nmos[ids]
+let idiff = i(vop) - i(von)
 meas dc i0 find idiff at=0
 meas dc ismall find idiff at=0.004
 meas dc ifull find idiff at=0.06

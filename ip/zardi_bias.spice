@@ -22,23 +22,27 @@ xmtdiode tgate tgate vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.
 xmtfollow vdd tgate stail vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xmtsink stail ibias vss vss sg13_lv_nmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.76u pd=7.76u ; 2 uA, half from the replica
 xmisrc vicm vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 uA
-xmirep vicm vicm stail vss sg13_lv_nmos w=1.45u l=0.35u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u ; input device at 1/75 scale
+xmirep vicm vicm stail vss sg13_lv_nmos w=2.67u l=0.7u ng=1 as=0.908p ad=0.908p ps=6.02u pd=6.02u ; input device at 1/75 scale
 
 * NMOS REGULATION POINT
 xmnsrc ngate vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmndiode ngate ngate vss vss sg13_lv_nmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmnfollow vdd ngate vrn vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xmnsink vrn ibias vss vss sg13_lv_nmos w=5.12u l=2u ng=1 as=1.7408p ad=1.7408p ps=11.6u pd=11.6u ; 3.2 uA, 2.2 uA of it from the divider
+xmnfollow vdd ngate vrn vss sg13_lv_nmos w=16u l=1u ng=8 as=3.8p ad=3.04p ps=27.8u pd=22.08u
+xmnsink vrn ibias vss vss sg13_lv_nmos w=12.8u l=2u ng=2 as=3.39p ad=2.43p ps=27.8u pd=13.9u ; 8 uA, 7 uA of it from the divider
 
 * PMOS REGULATION POINT
 xmpsnk pgate ibias vss vss sg13_lv_nmos w=1.6u l=2u ng=1 as=0.544p ad=0.544p ps=4.56u pd=4.56u
 xmpdio pgate pgate vdd vdd sg13_lv_pmos w=1u l=1.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpfollow vss pgate vrp vrp sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xmpsrc vrp vbp vdd vdd sg13_lv_pmos w=3.2u l=1u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u ; 3.2 uA, 2.2 uA of it into the divider
+xmpfollow vss pgate vrp vrp sg13_lv_pmos w=6u l=1u ng=2 as=1.59p ad=1.14p ps=14.12u pd=6.76u
+xmpsrc vrp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.12p ad=1.52p ps=17.1u pd=8.76u ; 8 uA, 7 uA of it into the divider
 
 * OUTPUT COMMON MODE
-xrc1 vrp vcmo vss rppd w=0.5u l=288u
-xrc2 vcmo vrn vss rppd w=0.5u l=288u
+* The divider is about 25 kohm, so vcmo and its decoupling settle within 0.3 us of the
+* supply ramp. The decoupling takes the common-mode charge that the DAC reset returns.
+xrc1 vrp vcmo vss rppd w=0.5u l=96u
+xrc2 vcmo vrn vss rppd w=0.5u l=96u
+xcdec1 vcmo vss cap_cmim w=25u l=27u
+xcdec2 vcmo vss cap_cmim w=25u l=27u
 
 * ESTIMATED WIRING
 cw1 ibias vss 5f

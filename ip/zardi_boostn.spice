@@ -17,11 +17,4 @@ xmpush out dn2 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 * COMPENSATION
 * The output pole must dominate the slow 2 uA mirrors, which the cascode gate alone does not do.
 xcc out vss cap_cmim w=8u l=8u
-
-* ESTIMATED WIRING
-cw1 tail vss 1f
-cw2 dn1 vss 1f
-cw3 dn2 vss 1f
-cw4 up vss 1f
-cw5 out vss 3f
 .ends zardi_boostn

@@ -12,11 +12,4 @@ xmcas1 mir biasc fref vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.6
 xmcas2 out biasc fin vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmmir1 mir mir vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmmir2 out mir vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* ESTIMATED WIRING
-cw1 tail vss 1f
-cw2 fin vss 1f
-cw3 fref vss 1f
-cw4 mir vss 1f
-cw5 out vss 3f
 .ends zardi_boostp

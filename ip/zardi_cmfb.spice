@@ -25,18 +25,8 @@ xrdeg2 s3 s4 vss rppd w=0.5u l=135u
 * Each load is a source under its own drain's control, with a cascode whose gate sits at vbpc. The
 * cascode holds the source's vds near that of the PMOS sources in the Gm cell (about 0.2 V), so the
 * 7.2:1 mirror into the Gm cell holds at every corner and the CM offset stays small.
-xmdiode cd vcmfb vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u ; 1/7.2 of each Gm source
+xmdiode cd vcmfb vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.3p ad=3.8p ps=32.12u pd=20.76u ; 1/7.2 of each Gm source
 xmdcas vcmfb vbpc cd vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=8.6p ad=7.6p ps=48.6u pd=43.8u
-xmdump cdump dump vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
+xmdump cdump dump vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.3p ad=3.8p ps=32.12u pd=20.76u
 xmdumpcas dump vbpc cdump vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=8.6p ad=7.6p ps=48.6u pd=43.8u
-
-* ESTIMATED WIRING
-cw1 s1 vss 1f
-cw2 s2 vss 1f
-cw3 s3 vss 1f
-cw4 s4 vss 1f
-cw5 dump vss 2f
-cw6 vcmfb vss 3f
-cw7 cd vss 2f
-cw8 cdump vss 2f
 .ends zardi_cmfb

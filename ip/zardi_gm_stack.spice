@@ -1,38 +1,51 @@
-.subckt zardi_gm_stack inp inn outp outn vcmfb xa xb ya yb gna gnb gpa gpb vbn vdd vss
+.subckt zardi_gm_stack inp inn outp outn vsrc xa xb ya yb gna gnb gpa gpb vbn hold vdd_a vdd_b vdd vss
+
+* INPUT SHORT
+* hold shorts the inputs from the end of the window through the reset, so the Gm cell stops
+* integrating before the top plates open and the reset gate carries no signal at release.
+* An nmos at vicm still conducts at ss_cold and 1.08 V, where a transmission gate would not.
+xmhold inp hold inn vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5p ad=3.8p ps=32u pd=21.52u ; about 150 ohm at ss_cold against the squarer's 2 x 2 kohm
 
 * SPLIT TAILS AND DEGENERATION
-xmtail1 sa vbn vss vss sg13_lv_nmos w=120u l=2u ng=15 as=24.4p ad=24.4p ps=142.9u pd=142.9u ; 75 uA, 15 fingers of the bias diode's 8 um
-xmtail2 sb vbn vss vss sg13_lv_nmos w=120u l=2u ng=15 as=24.4p ad=24.4p ps=142.9u pd=142.9u
+* Four units a side, placed interdigitated with the other side's.
+xmtail1a sa vbn vss vss sg13_lv_nmos w=30u l=2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u ; 75 uA a side in 16 fingers
+xmtail1b sa vbn vss vss sg13_lv_nmos w=30u l=2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u
+xmtail1c sa vbn vss vss sg13_lv_nmos w=30u l=2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u
+xmtail1d sa vbn vss vss sg13_lv_nmos w=30u l=2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u
+xmtail2a sb vbn vss vss sg13_lv_nmos w=30u l=2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u
+xmtail2b sb vbn vss vss sg13_lv_nmos w=30u l=2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u
+xmtail2c sb vbn vss vss sg13_lv_nmos w=30u l=2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u
+xmtail2d sb vbn vss vss sg13_lv_nmos w=30u l=2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u
 xrdeg sa sb vss rppd w=1u l=6u
 
 * INPUT PAIR
-xmin1 xa inp sa vss sg13_lv_nmos w=110u l=0.35u ng=11 as=24.7p ad=20.9p ps=140.2u pd=114.2u ; 38 um2, weak inversion for a high gm against the degeneration
-xmin2 xb inn sb vss sg13_lv_nmos w=110u l=0.35u ng=11 as=24.7p ad=20.9p ps=140.2u pd=114.2u
+* Four units a device in a common-centroid quad, 140 um2 a device for the held-offset budget.
+xmin1a xa inp sa vss sg13_lv_nmos w=50u l=0.7u ng=5 as=10.7p ad=10.7p ps=62.14u pd=62.14u
+xmin1b xa inp sa vss sg13_lv_nmos w=50u l=0.7u ng=5 as=10.7p ad=10.7p ps=62.14u pd=62.14u
+xmin1c xa inp sa vss sg13_lv_nmos w=50u l=0.7u ng=5 as=10.7p ad=10.7p ps=62.14u pd=62.14u
+xmin1d xa inp sa vss sg13_lv_nmos w=50u l=0.7u ng=5 as=10.7p ad=10.7p ps=62.14u pd=62.14u
+xmin2a xb inn sb vss sg13_lv_nmos w=50u l=0.7u ng=5 as=10.7p ad=10.7p ps=62.14u pd=62.14u
+xmin2b xb inn sb vss sg13_lv_nmos w=50u l=0.7u ng=5 as=10.7p ad=10.7p ps=62.14u pd=62.14u
+xmin2c xb inn sb vss sg13_lv_nmos w=50u l=0.7u ng=5 as=10.7p ad=10.7p ps=62.14u pd=62.14u
+xmin2d xb inn sb vss sg13_lv_nmos w=50u l=0.7u ng=5 as=10.7p ad=10.7p ps=62.14u pd=62.14u
 
 * NMOS CASCODES
-xmncas1 outn gna xa vss sg13_lv_nmos w=55u l=0.35u ng=11 as=12.4p ad=10.45p ps=73.7u pd=59.2u
-xmncas2 outp gnb xb vss sg13_lv_nmos w=55u l=0.35u ng=11 as=12.4p ad=10.45p ps=73.7u pd=59.2u
+xmncas1 outn gna xa vss sg13_lv_nmos w=55u l=0.35u ng=11 as=11.1p ad=11.1p ps=64.42u pd=64.42u
+xmncas2 outp gnb xb vss sg13_lv_nmos w=55u l=0.35u ng=11 as=11.1p ad=11.1p ps=64.42u pd=64.42u
 
 * PMOS CASCODES
-xmpcas1 outn gpa ya vdd sg13_lv_pmos w=110u l=0.35u ng=22 as=22.8p ad=20.9p ps=132.9u pd=118.4u
-xmpcas2 outp gpb yb vdd sg13_lv_pmos w=110u l=0.35u ng=22 as=22.8p ad=20.9p ps=132.9u pd=118.4u
+xmpcas1 outn gpa ya vdd sg13_lv_pmos w=110u l=0.35u ng=22 as=22.1p ad=20.9p ps=128.8u pd=118.4u
+xmpcas2 outp gpb yb vdd sg13_lv_pmos w=110u l=0.35u ng=22 as=22.1p ad=20.9p ps=128.8u pd=118.4u
 
 * PMOS SOURCES UNDER CMFB CONTROL
-xmsrc1 ya vcmfb vdd vdd sg13_lv_pmos w=72.3u l=0.5u ng=14 as=14.7p ad=14.7p ps=84.6u pd=84.6u ; 7.2 x the CMFB load source, set for zero CM offset at tt
-xmsrc2 yb vcmfb vdd vdd sg13_lv_pmos w=72.3u l=0.5u ng=14 as=14.7p ad=14.7p ps=84.6u pd=84.6u
-
-* ESTIMATED WIRING
-cw1 sa vss 2f
-cw2 sb vss 2f
-cw3 xa vss 3f
-cw4 xb vss 3f
-cw5 ya vss 3f
-cw6 yb vss 3f
-cw7 gna vss 2f
-cw8 gnb vss 2f
-cw9 gpa vss 2f
-cw10 gpb vss 2f
-cw11 outp vss 5f
-cw12 outn vss 5f
-cw13 vcmfb vss 5f
+* Each branch has its own supply pin, so a testbench reads its current there. Four units
+* a side at 7.2 x the CMFB load source, interdigitated like the tails.
+xmsrc1a ya vsrc vdd_a vdd sg13_lv_pmos w=36u l=1u ng=4 as=9p ad=6.84p ps=56u pd=37.52u
+xmsrc1b ya vsrc vdd_a vdd sg13_lv_pmos w=36u l=1u ng=4 as=9p ad=6.84p ps=56u pd=37.52u
+xmsrc1c ya vsrc vdd_a vdd sg13_lv_pmos w=36u l=1u ng=4 as=9p ad=6.84p ps=56u pd=37.52u
+xmsrc1d ya vsrc vdd_a vdd sg13_lv_pmos w=36u l=1u ng=4 as=9p ad=6.84p ps=56u pd=37.52u
+xmsrc2a yb vsrc vdd_b vdd sg13_lv_pmos w=36u l=1u ng=4 as=9p ad=6.84p ps=56u pd=37.52u
+xmsrc2b yb vsrc vdd_b vdd sg13_lv_pmos w=36u l=1u ng=4 as=9p ad=6.84p ps=56u pd=37.52u
+xmsrc2c yb vsrc vdd_b vdd sg13_lv_pmos w=36u l=1u ng=4 as=9p ad=6.84p ps=56u pd=37.52u
+xmsrc2d yb vsrc vdd_b vdd sg13_lv_pmos w=36u l=1u ng=4 as=9p ad=6.84p ps=56u pd=37.52u
 .ends zardi_gm_stack

@@ -1,31 +1,20 @@
-.subckt zardi_intcap outp outn vcmo rst rstb vdd vss
+.subckt zardi_intcap outp outn rst rstb vdd vss
 
 * INTEGRATION CAPACITORS
-* Four units a side, each equal to the whole DAC side, placed interdigitated.
-xcp1 outp vss cap_cmim w=19.6u l=19.6u
-xcp2 outp vss cap_cmim w=19.6u l=19.6u
-xcp3 outp vss cap_cmim w=19.6u l=19.6u
-xcp4 outp vss cap_cmim w=19.6u l=19.6u
-xcn1 outn vss cap_cmim w=19.6u l=19.6u
-xcn2 outn vss cap_cmim w=19.6u l=19.6u
-xcn3 outn vss cap_cmim w=19.6u l=19.6u
-xcn4 outn vss cap_cmim w=19.6u l=19.6u
+* Four units a side, placed interdigitated in one array with a ring of dummy units.
+xcp1 outp vss cap_cmim w=17u l=17u
+xcp2 outp vss cap_cmim w=17u l=17u
+xcp3 outp vss cap_cmim w=17u l=17u
+xcp4 outp vss cap_cmim w=17u l=17u
+xcn1 outn vss cap_cmim w=17u l=17u
+xcn2 outn vss cap_cmim w=17u l=17u
+xcn3 outn vss cap_cmim w=17u l=17u
+xcn4 outn vss cap_cmim w=17u l=17u
 
 * DIFFERENTIAL RESET GATE
-* The gate shorts outp to outn and leaves the common mode to the CMFB loop. Gates to vcmo would
-* blind the CMFB during reset and dump the Gm cell's current mismatch into the vcmo divider.
-* Both devices are wide because at ss_cold and 1.08 V they barely conduct at vcmo, and the gate
-* must pass the pulse-peak current at release with a residual near 2 % of full scale (about 300 ohm).
-* A PMOS well on vcmo would conduct better, but it slows the 85 kohm vcmo divider at start-up.
-xnr outp rst outn vss sg13_lv_nmos w=160u l=0.13u ng=32 as=29.1p ad=27.2p ps=214.4u pd=170.9u
-xpr outp rstb outn vdd sg13_lv_pmos w=320u l=0.13u ng=64 as=57.9p ad=54.4p ps=425.7u pd=341.8u
-
-* VCMO DECOUPLING
-* About 100 fF against the 85 kohm divider in zardi_bias: more would slow the bias at start-up.
-xcd vcmo vss cap_cmim w=8u l=8u
-
-* ESTIMATED WIRING
-cw1 outp vss 20f
-cw2 outn vss 20f
-cw3 vcmo vss 10f
+* The gate shorts outp to outn and leaves the common mode to the CMFB loop. The inputs are
+* shorted through the reset, so the gate only has to settle the held voltage in 45 ns and
+* carry the Gm cell's offset current. About 1.2 kohm at ss_cold and 1.08 V.
+xnr outp rst outn vss sg13_lv_nmos w=40u l=0.13u ng=8 as=8.8p ad=7.6p ps=53.52u pd=43.04u
+xpr outp rstb outn vdd sg13_lv_pmos w=80u l=0.13u ng=16 as=16.4p ad=15.2p ps=96.56u pd=86.08u
 .ends zardi_intcap
