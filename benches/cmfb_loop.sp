@@ -14,8 +14,8 @@ lbreak vfb vsrc 1g
 cinj vsrc inj 1
 vinj inj 0 dc 0 ac 1
 edummy ydummy 0 vrp 0 1
-xdummy1 ydummy vfb vdd vdd sg13_lv_pmos w=144u l=1u ng=16 as=36p ad=27.4p ps=224u pd=150u
-xdummy2 ydummy vfb vdd vdd sg13_lv_pmos w=144u l=1u ng=16 as=36p ad=27.4p ps=224u pd=150u
+xdummy1 ydummy vfb vdd vdd sg13_lv_pmos w=120u l=1.2u ng=16 as=30p ad=22.8p ps=188u pd=126u
+xdummy2 ydummy vfb vdd vdd sg13_lv_pmos w=120u l=1.2u ng=16 as=30p ad=22.8p ps=188u pd=126u
 
 * INPUT AND RESET
 vdiff vdiff 0 0
@@ -27,14 +27,14 @@ rrstb rstb0 rstb 100
 
 .control
 set num_threads=1
-save v(vfb) v(vgate) v(outp) v(outn) v(vcmo)
+save v(vfb) v(vsrc) v(outp) v(outn) v(vcmo)
 
 * DAC JOINED, THEN C_INT ALONE
 * Results are kept in shell variables, because every ac run starts a new plot.
 set pmj = -1000
 set pma = -1000
 ac dec 40 1k 10g
-let loopgain = -v(vfb) / v(vgate)
+let loopgain = -v(vfb) / v(vsrc)
 let mag = db(loopgain)
 let phase = 180 / pi * cph(loopgain)
 meas ac ugf when mag=0 fall=1
@@ -48,7 +48,7 @@ end
 alterparam dacjoin=0
 reset
 ac dec 40 1k 10g
-let loopgain = -v(vfb) / v(vgate)
+let loopgain = -v(vfb) / v(vsrc)
 let mag = db(loopgain)
 let phase = 180 / pi * cph(loopgain)
 meas ac ugf when mag=0 fall=1

@@ -38,19 +38,20 @@ rsn vicm inn 2k
 csn inn 0 100f
 
 * CONTROLS AT THEIR RESET LEVELS
-* The integrator reset and the input short are held through the ramp and released at 1.1 us
-* for one window. The DAC stays in reset with its top plates on vcm, and rejoins at 40 ns
+* The integrator reset and the input short are held through the ramp and for 1.1 us after it,
+* which is the reset time that rst_n must give after power-up, and are then released for
+* one window. The DAC stays in reset with its top plates on vcm, and rejoins at 40 ns
 * of the window as in the SAR's first period: its reset opens, then its input switches close.
-brst rst0 0 v=v(vdd)*min(1, max(0, (1.1001e-6 - time) / 100e-12))
+brst rst0 0 v=v(vdd)*min(1, max(0, (2.1001e-6 - time) / 100e-12))
 rrst rst0 rst 100
 brstb rstb0 0 v=v(vdd)-v(rst0)
 rrstb rstb0 rstb 100
 rhold rst0 hold 100
-brstd rstd0 0 v=v(vdd)*min(1, max(0, (1.1401e-6 - time) / 100e-12))
+brstd rstd0 0 v=v(vdd)*min(1, max(0, (2.1401e-6 - time) / 100e-12))
 rrstd rstd0 rstd 100
 brstdb rstdb0 0 v=v(vdd)-v(rstd0)
 rrstdb rstdb0 rstdb 100
-bsmp smp0 0 v=v(vdd)*min(1, max(0, (time - 1.1404e-6) / 100e-12))
+bsmp smp0 0 v=v(vdd)*min(1, max(0, (time - 2.1404e-6) / 100e-12))
 rsmp smp0 smp 100
 bsmpb smpb0 0 v=v(vdd)-v(smp0)
 rsmpb smpb0 smpb 100
@@ -61,20 +62,20 @@ rlo lo 0 100
 .control
 set num_threads=1
 save v(outp) v(outn) v(vcmo) v(vrn) v(vrp) v(xa) v(xb) v(ya) v(yb) i(vbra) i(vbrb)
-tran 100p 1.15u 0 200p
+tran 100p 2.15u 0 200p
 
 * WINDOW END
-meas tran vop find v(outp) at=1.15u
-meas tran von find v(outn) at=1.15u
-meas tran vcm find v(vcmo) at=1.15u
-meas tran vxa find v(xa) at=1.15u
-meas tran vxb find v(xb) at=1.15u
-meas tran vya find v(ya) at=1.15u
-meas tran vyb find v(yb) at=1.15u
-meas tran vrnend find v(vrn) at=1.15u
-meas tran vrpend find v(vrp) at=1.15u
-meas tran ipa find i(vbra) at=1.15u
-meas tran ipb find i(vbrb) at=1.15u
+meas tran vop find v(outp) at=2.15u
+meas tran von find v(outn) at=2.15u
+meas tran vcm find v(vcmo) at=2.15u
+meas tran vxa find v(xa) at=2.15u
+meas tran vxb find v(xb) at=2.15u
+meas tran vya find v(ya) at=2.15u
+meas tran vyb find v(yb) at=2.15u
+meas tran vrnend find v(vrn) at=2.15u
+meas tran vrpend find v(vrp) at=2.15u
+meas tran ipa find i(vbra) at=2.15u
+meas tran ipb find i(vbrb) at=2.15u
 
 * AUX SENSE NODES AGAINST THEIR REFERENCES
 let auxerr = abs(vxa - vrnend)

@@ -27,7 +27,7 @@ xmirep vicm vicm stail vss sg13_lv_nmos w=2.67u l=0.7u ng=1 as=0.908p ad=0.908p 
 * NMOS REGULATION POINT
 xmnsrc ngate vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmndiode ngate ngate vss vss sg13_lv_nmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmnfollow vdd ngate vrn vss sg13_lv_nmos w=16u l=1u ng=8 as=3.8p ad=3.04p ps=27.8u pd=22.08u
+xmnfollow vdd ngate vrn vss sg13_lv_nmos w=32u l=1u ng=8 as=7.6p ad=6.08p ps=43.8u pd=34.1u
 xmnsink vrn ibias vss vss sg13_lv_nmos w=12.8u l=2u ng=2 as=3.39p ad=2.43p ps=27.8u pd=13.9u ; 8 uA, 7 uA of it from the divider
 
 * PMOS REGULATION POINT

@@ -13,20 +13,21 @@ xmcas3 s3 vicm t3 vss sg13_lv_nmos w=8u l=0.35u ng=1 as=2.72p ad=2.72p ps=17.36u
 xmcas4 s4 vicm t4 vss sg13_lv_nmos w=8u l=0.35u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 
 * DIFFERENCE PAIRS
-* 70 kohm between the split tails keeps each pair linear to 200 mV at 5 uA a side.
+* 140 kohm between the split tails keeps each pair linear beyond 200 mV at 5 uA a side, and
+* sets the CM loop's gain low enough for its pole at the PMOS sources' gates.
 xmsense1 dump outp s1 vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmref1 vcmfb vcmo s2 vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xrdeg1 s1 s2 vss rppd w=0.5u l=135u
+xrdeg1 s1 s2 vss rppd w=0.5u l=270u
 xmsense2 dump outn s3 vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmref2 vcmfb vcmo s4 vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xrdeg2 s3 s4 vss rppd w=0.5u l=135u
+xrdeg2 s3 s4 vss rppd w=0.5u l=270u
 
 * LOADS
 * Each load is a source under its own drain's control, with a cascode whose gate sits at vbpc. The
 * cascode holds the source's vds near that of the PMOS sources in the Gm cell (about 0.2 V), so the
 * 7.2:1 mirror into the Gm cell holds at every corner and the CM offset stays small.
-xmdiode cd vcmfb vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.3p ad=3.8p ps=32.12u pd=20.76u ; 1/7.2 of each Gm source
+xmdiode cd vcmfb vdd vdd sg13_lv_pmos w=16.7u l=1.2u ng=2 as=4.43p ad=3.17p ps=27.1u pd=17.4u ; 1/7.2 of each Gm source
 xmdcas vcmfb vbpc cd vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=8.6p ad=7.6p ps=48.6u pd=43.8u
-xmdump cdump dump vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.3p ad=3.8p ps=32.12u pd=20.76u
+xmdump cdump dump vdd vdd sg13_lv_pmos w=16.7u l=1.2u ng=2 as=4.43p ad=3.17p ps=27.1u pd=17.4u
 xmdumpcas dump vbpc cdump vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=8.6p ad=7.6p ps=48.6u pd=43.8u
 .ends zardi_cmfb
