@@ -13,14 +13,14 @@ xmcas3 s3 vicm t3 vss sg13_lv_nmos w=8u l=0.35u ng=1 as=2.72p ad=2.72p ps=17.36u
 xmcas4 s4 vicm t4 vss sg13_lv_nmos w=8u l=0.35u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 
 * DIFFERENCE PAIRS
-* 140 kohm between the split tails keeps each pair linear beyond 200 mV at 5 uA a side, and
+* 210 kohm between the split tails keeps each pair linear beyond 200 mV at 5 uA a side, and
 * sets the CM loop's gain low enough for its pole at the PMOS sources' gates.
 xmsense1 dump outp s1 vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmref1 vcmfb vcmo s2 vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xrdeg1 s1 s2 vss rppd w=0.5u l=270u
+xrdeg1 s1 s2 vss rppd w=0.5u l=400u
 xmsense2 dump outn s3 vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmref2 vcmfb vcmo s4 vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xrdeg2 s3 s4 vss rppd w=0.5u l=270u
+xrdeg2 s3 s4 vss rppd w=0.5u l=400u
 
 * LOADS
 * Each load is a source under its own drain's control, with a cascode whose gate sits at vbpc. The
