@@ -25,9 +25,9 @@ xrdeg2 s3 s4 vss rppd w=0.5u l=400u
 * LOADS
 * Each load is a source under its own drain's control, with a cascode whose gate sits at vbpc. The
 * cascode holds the source's vds near that of the PMOS sources in the Gm cell (about 0.2 V), so the
-* 7.2:1 mirror into the Gm cell holds at every corner and the CM offset stays small.
-xmdiode cd vcmfb vdd vdd sg13_lv_pmos w=16.7u l=1.2u ng=2 as=4.43p ad=3.17p ps=27.1u pd=17.4u ; 1/7.2 of each Gm source
+* 7.27:1 mirror into the Gm cell holds at every corner and the CM offset stays small.
+xmdiode cd vcmfb vdd vdd sg13_lv_pmos w=16.5u l=1.2u ng=2 as=4.37p ad=3.14p ps=26.8u pd=17.3u ; 1/7.27 of each Gm source, trimmed for zero CM offset at tt
 xmdcas vcmfb vbpc cd vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=8.6p ad=7.6p ps=48.6u pd=43.8u
-xmdump cdump dump vdd vdd sg13_lv_pmos w=16.7u l=1.2u ng=2 as=4.43p ad=3.17p ps=27.1u pd=17.4u
+xmdump cdump dump vdd vdd sg13_lv_pmos w=16.5u l=1.2u ng=2 as=4.37p ad=3.14p ps=26.8u pd=17.3u
 xmdumpcas dump vbpc cdump vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=8.6p ad=7.6p ps=48.6u pd=43.8u
 .ends zardi_cmfb

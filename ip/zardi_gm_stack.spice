@@ -39,7 +39,7 @@ xmpcas2 outp gpb yb vdd sg13_lv_pmos w=110u l=0.35u ng=22 as=22.1p ad=20.9p ps=1
 
 * PMOS SOURCES UNDER CMFB CONTROL
 * Each branch has its own supply pin, so a testbench reads its current there. Four units
-* a side at 7.2 x the CMFB load source, interdigitated like the tails. The long channel
+* a side at 7.27 x the CMFB load source, interdigitated like the tails. The long channel
 * lowers gm/I for a small current mismatch at the same area.
 xmsrc1a ya vsrc vdd_a vdd sg13_lv_pmos w=30u l=1.2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u
 xmsrc1b ya vsrc vdd_a vdd sg13_lv_pmos w=30u l=1.2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u
