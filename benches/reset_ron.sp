@@ -6,8 +6,7 @@ vrstb rstb 0 0
 vlevel level 0 0.6
 vtestp level outp 0
 vtestn outn level -1m
-vcmo vcmo level 0
-xcap outp outn vcmo rst rstb vdd 0 zardi_intcap
+xcap outp outn rst rstb vdd 0 zardi_intcap
 
 .control
 set num_threads=1
