@@ -8,7 +8,7 @@ ZARDI cascode boost loop gains
 * when brk_k = 1: its aux input gets the DC of the sense node through 1 GH and the test
 * signal through 1 F. Every other loop is closed through 1 mohm.
 .param brk_na=0 brk_nb=0 brk_pa=0 brk_pb=0
-xcore inp inn outp outn vcmo rst rstb hold vrn vrp ibias vbp vbpc vicm
+xcore inp inn outp outn vcmo rst rstb hold holdb vrn vrp ibias vbp vbpc vicm
 + vcmfb vcmfb xa xb ya yb bin_na bin_nb bin_pa bin_pb vdd vdd vdd 0 zardi_core
 .include "$ROOT/ip/zardi_core.spice"
 
@@ -43,6 +43,7 @@ csrv vdiff 0 1
 vrst rst0 0 0
 rrst rst0 rst 100
 rhold rst0 hold 100
+rholdb rstb0 holdb 100
 vrstb rstb0 0 {vdd}
 rrstb rstb0 rstb 100
 

@@ -7,7 +7,7 @@ ZARDI CMFB loop gain
 * The CMFB output vfb keeps its own load, and the Gm cell's source gates vsrc get the DC
 * of vfb through 1 GH and the test signal through 1 F. The source gates' capacitance is
 * left on vsrc, so a dummy copy of the PMOS sources loads vfb in its place.
-xcore inp inn outp outn vcmo rst rstb hold vrn vrp ibias vbp vbpc vicm
+xcore inp inn outp outn vcmo rst rstb hold holdb vrn vrp ibias vbp vbpc vicm
 + vfb vsrc xa xb ya yb xa xb ya yb vdd vdd vdd 0 zardi_core
 .include "$ROOT/ip/zardi_core.spice"
 lbreak vfb vsrc 1g
@@ -22,6 +22,7 @@ vdiff vdiff 0 0
 vrst rst0 0 0
 rrst rst0 rst 100
 rhold rst0 hold 100
+rholdb rstb0 holdb 100
 vrstb rstb0 0 {vdd}
 rrstb rstb0 rstb 100
 

@@ -5,7 +5,7 @@ ZARDI Gm cell DC gain with the cascode gates held at fixed voltages
 
 * REFERENCE CORE AT VOD = 0
 * It sets the cascode gate voltages that the stack under test gets as fixed levels.
-xstackr inpr innr outpr outnr vcmfbr xa xb ya yb gna gnb gpa gpb ibias hold vdd vdd vdd 0 zardi_gm_stack
+xstackr inpr innr outpr outnr vcmfbr xa xb ya yb gna gnb gpa gpb ibias hold holdb vdd vdd vdd 0 zardi_gm_stack
 xbn1 xa vrn gna vbp vdd 0 zardi_boostn
 xbn2 xb vrn gnb vbp vdd 0 zardi_boostn
 xbp1 ya vrp gpa ibias vbp vbpc vdd 0 zardi_boostp
@@ -23,7 +23,7 @@ egna gnat 0 gna 0 1
 egnb gnbt 0 gnb 0 1
 egpa gpat 0 gpa 0 1
 egpb gpbt 0 gpb 0 1
-xstack inp inn outp outn vcmfb xat xbt yat ybt gnat gnbt gpat gpbt ibias hold vdd vdd vdd 0 zardi_gm_stack
+xstack inp inn outp outn vcmfb xat xbt yat ybt gnat gnbt gpat gpbt ibias hold holdb vdd vdd vdd 0 zardi_gm_stack
 xcmfb outp outn vcmo vcmfb ibias vbpc vicm vdd 0 zardi_cmfb
 xcap outp outn rst rstb vdd 0 zardi_intcap
 

@@ -4,7 +4,7 @@ ZARDI Gm stack operating point at the window edges
 .include "$ROOT/benches/core_env.inc"
 
 * CORE
-xcore inp inn outp outn vcmo rst rstb hold vrn vrp ibias vbp vbpc vicm
+xcore inp inn outp outn vcmo rst rstb hold holdb vrn vrp ibias vbp vbpc vicm
 + vcmfb vcmfb xa xb ya yb xa xb ya yb vdd vdd vdd 0 zardi_core
 .include "$ROOT/ip/zardi_core.spice"
 
@@ -17,6 +17,7 @@ bservo vdiff 0 v=0.1*tanh(1e5*(v(vtarget)-v(outp)+v(outn)))
 vrst rst0 0 0
 rrst rst0 rst 100
 rhold rst0 hold 100
+rholdb rstb0 holdb 100
 vrstb rstb0 0 {vdd}
 rrstb rstb0 rstb 100
 

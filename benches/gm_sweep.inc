@@ -9,6 +9,7 @@ bservo vdiff 0 v=0.1*tanh(1e5*(v(vtarget)-v(outp)+v(outn)))
 vrst rst0 0 0
 rrst rst0 rst 100
 rhold rst0 hold 100
+rholdb rstb0 holdb 100
 vrstb rstb0 0 {vdd}
 rrstb rstb0 rstb 100
 

@@ -4,7 +4,7 @@ ZARDI held offset of the integrator at zero input
 .include "$ROOT/benches/core_env.inc"
 
 * CORE
-xcore inp inn outp outn vcmo rst rstb hold vrn vrp ibias vbp vbpc vicm
+xcore inp inn outp outn vcmo rst rstb hold holdb vrn vrp ibias vbp vbpc vicm
 + vcmfb vcmfb xa xb ya yb xa xb ya yb vdd vdd vdd 0 zardi_core
 .include "$ROOT/ip/zardi_core.spice"
 .include "$ROOT/ip/zardi_bias.spice"
@@ -17,6 +17,7 @@ vdiff vdiff 0 0
 vrst rst0 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 rrst rst0 rst 100
 rhold rst0 hold 100
+rholdb rstb0 holdb 100
 vrstb rstb0 0 pwl(0 0 10n 0 10.1n {vdd})
 rrstb rstb0 rstb 100
 

@@ -12,7 +12,7 @@ rcm vcm0 vcm 50
 * The Gm branches draw their supply through vbra and vbrb, which stand in for the joins
 * that zardi_afe makes, so the branch currents are read at the core's pins.
 xbias ibias vicm vrn vrp vcmo vbp vbpc vdd 0 zardi_bias
-xcore inp inn outp outn vcmo rst rstb hold vrn vrp ibias vbp vbpc vicm
+xcore inp inn outp outn vcmo rst rstb hold holdb vrn vrp ibias vbp vbpc vicm
 + vcmfb vcmfb xa xb ya yb xa xb ya yb vdd_a vdd_b vdd 0 zardi_core
 vbra vdd vdd_a 0
 vbrb vdd vdd_b 0
@@ -47,6 +47,7 @@ rrst rst0 rst 100
 brstb rstb0 0 v=v(vdd)-v(rst0)
 rrstb rstb0 rstb 100
 rhold rst0 hold 100
+rholdb rstb0 holdb 100
 brstd rstd0 0 v=v(vdd)*min(1, max(0, (2.1401e-6 - time) / 100e-12))
 rrstd rstd0 rstd 100
 brstdb rstdb0 0 v=v(vdd)-v(rstd0)

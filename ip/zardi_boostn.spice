@@ -16,5 +16,7 @@ xmpush out dn2 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 
 * COMPENSATION
 * The output pole must dominate the slow 2 uA mirrors, which the cascode gate alone does not do.
-xcc out vss cap_cmim w=8u l=8u
+* At 384 fF the loop also settles without overshoot when the output starts to ramp, which
+* keeps the first 5 ns of the window on the line that droop is measured against.
+xcc out vss cap_cmim w=16u l=16u
 .ends zardi_boostn

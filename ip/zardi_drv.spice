@@ -30,7 +30,7 @@ cwsb sb vss 1f
 .ends zardi_drv_late
 
 .subckt zardi_drv rsti rstd top smp cnv hold b7 b6 b5 b4 b3 b2 b1 b0 clk
-+ g_rsti gb_rsti g_hold g_rstd gb_rstd gb_top g_smp gb_smp
++ g_rsti gb_rsti g_hold gb_hold g_rstd gb_rstd gb_top g_smp gb_smp
 + g_ref7 gb_ref7 g_ref6 gb_ref6 g_ref5 gb_ref5 g_ref4 gb_ref4
 + g_ref3 gb_ref3 g_ref2 gb_ref2 g_ref1 gb_ref1 g_ref0 gb_ref0
 + gb_zer7 gb_zer6 gb_zer5 gb_zer4 gb_zer3 gb_zer2 gb_zer1 gb_zer0 gb_zerd clkc
@@ -50,8 +50,9 @@ xrstib1 sbrsti rstib1 vdd vss zardi_drv_inv wn=1u wp=1.5u
 xrstib2 rstib1 gb_rsti vdd vss zardi_drv_inv wn=5u wp=7.5u
 
 * INPUT SHORT
-xhold1 hold hold1 vdd vss zardi_drv_inv wn=0.4u wp=0.6u
-xhold2 hold1 g_hold vdd vss zardi_drv_inv wn=1.5u wp=2.2u
+* gb_hold drives the switch's charge dummies, one gate ahead of g_hold.
+xhold1 hold gb_hold vdd vss zardi_drv_inv wn=0.6u wp=0.9u
+xhold2 gb_hold g_hold vdd vss zardi_drv_inv wn=1.5u wp=2.2u
 
 * DAC RESET
 xlrstd rstd vdd sbrstd vdd vss zardi_drv_late

@@ -1,10 +1,15 @@
-.subckt zardi_gm_stack inp inn outp outn vsrc xa xb ya yb gna gnb gpa gpb vbn hold vdd_a vdd_b vdd vss
+.subckt zardi_gm_stack inp inn outp outn vsrc xa xb ya yb gna gnb gpa gpb vbn hold holdb vdd_a vdd_b vdd vss
 
 * INPUT SHORT
 * hold shorts the inputs from the end of the window through the reset, so the Gm cell stops
 * integrating before the top plates open and the reset gate carries no signal at release.
 * An nmos at vicm still conducts at ss_cold and 1.08 V, where a transmission gate would not.
 xmhold inp hold inn vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5p ad=3.8p ps=32u pd=21.52u ; about 150 ohm at ss_cold against the squarer's 2 x 2 kohm
+
+* Half-size dummies take back the channel charge that xmhold leaves on the inputs when it
+* opens. Without them the input common mode dips at release and the output CM rises 9 mV.
+xmholddp inp holdb inp vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.1p ad=1.9p ps=20.62u pd=10.38u
+xmholddn inn holdb inn vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.1p ad=1.9p ps=20.62u pd=10.38u
 
 * SPLIT TAILS AND DEGENERATION
 * Four units a side, placed interdigitated with the other side's.
