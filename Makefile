@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl test pytest signoff channel-range channel-phase clean
+.PHONY: all rtl layout test pytest signoff channel-range channel-phase clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/zardi.toml channel --corner tt --samples 0
@@ -15,13 +15,20 @@ build/rtl/zardi_sar: rtl/zardi_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# DRAWN CORE
+layout: build/layout/zardi_core.gds
+
+build/layout/zardi_core.gds: layout/zardi_core.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/zardi_core.py -rd out=$@
+
 # TESTS
 test: rtl pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # RECORDS OUTSIDE CI

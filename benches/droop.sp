@@ -7,6 +7,8 @@ ZARDI integrator droop at full scale
 xcore inp inn outp outn vcmo rst rstb hold vrn vrp ibias vbp vbpc vicm
 + vcmfb vcmfb xa xb ya yb xa xb ya yb vdd vdd vdd 0 zardi_core
 .include "$ROOT/ip/zardi_core.spice"
+.include "$ROOT/ip/zardi_bias.spice"
+.include "$ROOT/ip/zardi_dac.spice"
 
 * FULL-SCALE DC INPUT
 vdiff vdiff 0 30m
