@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout test pytest signoff channel-range channel-phase clean
+.PHONY: all rtl layout layout-png test pytest signoff channel-range channel-phase clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/zardi.toml channel --corner tt --samples 0
@@ -21,6 +21,10 @@ layout: build/layout/zardi_core.gds
 build/layout/zardi_core.gds: layout/zardi_core.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/zardi_core.py -rd out=$@
+
+layout-png: build/layout/zardi_core.gds
+	klayout -zz -r layout/render.py -rd gds=$< -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
+		-rd png=doc/zardi_core_layout.png -rd width=900 -rd height=1200
 
 # TESTS
 test: rtl pytest signoff
