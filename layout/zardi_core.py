@@ -1,7 +1,7 @@
 import pya
 
 C_UNIT = 17.0  # integration capacitor unit side, um
-CAP_PITCH = C_UNIT + 2.0
+CAP_PITCH = C_UNIT + 2.0  # row pitch of the array
 
 GRID = 0.005
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -312,7 +312,8 @@ for net, x, sign in (("outn", -10.0, -1), ("outp", 10.0, 1)):
     drop(net, x, n_row["bottom"], p_row["top"])
     vwire("m3", net, x, p_row["sd"][-1], out_y)
     stack(net, x, out_y, "m3", "tm2")
-    hwire("tm2", net, out_y, x - 1.0 * sign, (XS + 15.8) * sign, 2.0)
+    hwire("tm2", net, out_y, x - 1.0 * sign, (XS + 10.4) * sign, 2.0)
+    label("tm2", net, 15.0 * sign, out_y)
 for net, x, sign in (("gna", -12.5, -1), ("gnb", 12.5, 1)):
     hwire("m4", net, gn_y, x - 0.3 * sign, (XS + 26.6) * sign)
     drop(net, x, n_row["bottom"], gn_y)
@@ -362,31 +363,8 @@ def side(n):
     for j, net in enumerate(("dn1", "dn2", "up", "gn", "tail")):
         drop(n[net], local_slot(j), bn0["bottom"], bn2["top"])
 
-    # CMFB half
-    c0 = row(XS + 4.0, above(bn2, 7, 3.0),
-             [nmos("8u", "2u", 1, "vss", "vbn", n["t1"]), nmos("8u", "2u", 1, "vss", "vbn", n["t2"]),
-              nmos("8u", "0.35u", 1, n["t1"], "vicm", n["s1"]), nmos("8u", "0.35u", 1, n["t2"], "vicm", n["s2"]),
-              nmos("10u", "1u", 2, n["s1"], n["out"], "dump"), nmos("10u", "1u", 2, n["s2"], "vcmo", "vcmfb")],
-             ["dump", "vcmfb", n["s1"], n["s2"], n["t1"], n["t2"], "vss"], ["vbn", "vicm", "vcmo", [(n["out"], XS + 14.3, XS + 16.6)]],
-             span=(XS - 0.3, XS + 26.0), gap=0.6, tap="p")
-    c1 = row(XS + 4.0, above(c0, 3, 2.0), [pmos("20u", "1u", 2, "vdd", n["load"], n["mid"]),
-                                          pmos("40u", "0.5u", 4, n["mid"], "vbpc", n["load"])],
-             [n["load"], n["mid"], "vdd"], [n["load"], "vbpc"], span=SPAN, tap="n", well=True)
-    drop(n["load"], local_slot(3), c1["bottom"], c1["top"])
-    via("m2", local_slot(6), c0["gates"][3])
-    vwire("m3", n["out"], local_slot(6), c0["gates"][3] - 0.2, out_y)
-    stack(n["out"], local_slot(6), out_y, "m3", "tm2")
-
-    cell, local = place("rppd", {"w": "0.5u", "l": "135u", "b": 0}, XS + 24.5, c0["sd"][2] + 0.28)
-    heads = sorted(parts(cell, local, "m1"), key=lambda b: b.bottom)
-    xr = g(heads[0].center().x)
-    via("m1", xr, c0["sd"][2])
-    stack(n["s2"], xr, g(heads[1].center().y), "m1", "m3")
-    vwire("m3", n["s2"], xr, c0["sd"][3] - 0.2, g(heads[1].center().y))
-    via("m2", xr, c0["sd"][3])
-
     # boostp
-    bp0 = row(XS + 4.0, above(c1, 6, 3.0),
+    bp0 = row(XS + 4.0, above(bn2, 6, 4.0),
               [nmos("6.4u", "2u", 1, "vss", "vbn", n["ptail"]), nmos("10u", "1u", 1, n["ptail"], n["auxy"], n["fin"]),
                nmos("10u", "1u", 1, n["ptail"], "vrp", n["fref"]), nmos("2u", "1u", 1, "vss", n["mir"], n["mir"]),
                nmos("2u", "1u", 1, "vss", n["mir"], n["gp"])],
@@ -400,11 +378,35 @@ def side(n):
     ring(XS - 1.6, bp0["bottom"] - 1.6, XS + 22.6, bp1["top"] + 1.6)
     for j, net in enumerate(("fin", "fref", "mir")):
         drop(n[net], local_slot(j), bp0["bottom"], bp1["top"])
-    drop(n["gp"], local_slot(4), bp0["bottom"], max(bp1["top"], gp_y + 0.5))
+    drop(n["gp"], local_slot(4), bp0["bottom"], gp_y + 0.5)
+
+    # CMFB half
+    # The sense device sits at the inner end, next to the outputs.
+    c0 = row(XS + 4.0, above(bp1, 7, 3.0),
+             [nmos("10u", "1u", 2, n["s2"], "vcmo", "vcmfb"), nmos("10u", "1u", 2, n["s1"], n["out"], "dump"),
+              nmos("8u", "0.35u", 1, n["t2"], "vicm", n["s2"]), nmos("8u", "0.35u", 1, n["t1"], "vicm", n["s1"]),
+              nmos("8u", "2u", 1, "vss", "vbn", n["t2"]), nmos("8u", "2u", 1, "vss", "vbn", n["t1"])],
+             ["dump", "vcmfb", n["s1"], n["s2"], n["t1"], n["t2"], "vss"], ["vbn", "vicm", "vcmo", [(n["out"], XS + 8.7, XS + 10.0)]],
+             span=(XS - 0.3, XS + 26.0), gap=0.6, tap="p")
+    c1 = row(XS + 4.0, above(c0, 3, 2.0), [pmos("20u", "1u", 2, "vdd", n["load"], n["mid"]),
+                                          pmos("40u", "0.5u", 4, n["mid"], "vbpc", n["load"])],
+             [n["load"], n["mid"], "vdd"], [n["load"], "vbpc"], span=SPAN, tap="n", well=True)
+    drop(n["load"], local_slot(3), c1["bottom"], c1["top"])
+    via("m2", XS + 9.4, c0["gates"][3])
+    vwire("m3", n["out"], XS + 9.4, c0["gates"][3] - 0.2, out_y)
+    stack(n["out"], XS + 9.4, out_y, "m3", "tm2")
+
+    cell, local = place("rppd", {"w": "0.5u", "l": "135u", "b": 0}, XS + 24.5, c0["sd"][2] + 0.28)
+    heads = sorted(parts(cell, local, "m1"), key=lambda b: b.bottom)
+    xr = g(heads[0].center().x)
+    via("m1", xr, c0["sd"][2])
+    stack(n["s2"], xr, g(heads[1].center().y), "m1", "m3")
+    vwire("m3", n["s2"], xr, c0["sd"][3] - 0.2, g(heads[1].center().y))
+    via("m2", xr, c0["sd"][3])
 
     for net in SLOTS:
-        drop(net, slot(net), -100, bp1["top"] + 2.0)
-    return bp1["top"]
+        drop(net, slot(net), -100, c1["top"] + 2.0)
+    return c1["top"]
 
 
 right = {"out": "outp", "gn": "gnb", "gp": "gpb", "auxx": "aux_xb", "auxy": "aux_yb", "load": "dump", "mid": "cdump"}
@@ -418,20 +420,21 @@ mirror = False
 
 # INTEGRATION CAPACITORS
 # The core is NN PP over PP NN, so the mirror image swaps outp and outn and the centroids meet.
-# Each pair is bridged on TopMetal1 and fed at the bridge's middle by a stub through the gap
-# between two dummy units, row 1 from below and row 2 from above.
+# Each pair is bridged on TopMetal1. All feeds climb from below, row 1 through the wide gap inside
+# its own pair and row 2 through the gap of the pair below it, beside that pair's feed.
+PAIR_GAP = 9.0
+gaps = [2.0, PAIR_GAP, 2.0, PAIR_GAP, 2.0]
 cap_y = g(max(s1["top"], side_top) + 8.0)
-COLUMNS, ROWS = 6, 4
-x0 = -COLUMNS / 2 * CAP_PITCH
-metal("m5", "vss", x0 - 4.0, cap_y - 4.0, -x0 + 4.0, cap_y + ROWS * CAP_PITCH + 4.0)
-for c in range(COLUMNS):
-    for r in range(ROWS):
-        xc, yc = g(x0 + (c + 0.5) * CAP_PITCH), g(cap_y + (r + 0.5) * CAP_PITCH)
+columns = [g(-(sum(gaps) + 5 * C_UNIT) / 2 + c * C_UNIT + sum(gaps[:c])) for c in range(6)]
+rows = [g(cap_y + (r + 0.5) * CAP_PITCH) for r in range(4)]
+metal("m5", "vss", columns[0] - C_UNIT / 2 - 4.0, cap_y - 4.0, columns[-1] + C_UNIT / 2 + 4.0, cap_y + 4 * CAP_PITCH + 4.0)
+for c, xc in enumerate(columns):
+    for r, yc in enumerate(rows):
         place("cmim", {"w": f"{C_UNIT}u", "l": f"{C_UNIT}u"}, g(xc - C_UNIT / 2), g(yc - C_UNIT / 2))
-        if 1 <= c <= COLUMNS - 2 and 1 <= r <= ROWS - 2:
+        if 1 <= c <= 4 and 1 <= r <= 2:
             continue
         # dummy: top plate to the bottom plates through a tab beyond the outer edge
-        dx = -1 if c == 0 else 1 if c == COLUMNS - 1 else 0
+        dx = -1 if c == 0 else 1 if c == 5 else 0
         dy = 0 if dx else (-1 if r == 0 else 1)
         reach = C_UNIT / 2 + 2.0
         tx, ty = g(xc + dx * reach), g(yc + dy * reach)
@@ -441,39 +444,31 @@ for c in range(COLUMNS):
             metal("tm1", "vss", xc - 0.82, min(yc, ty) - 0.82, xc + 0.82, max(yc, ty) + 0.82)
         via("m5", tx, ty)
 
-y_bottom = g(cap_y - 6.0)
-y_top = g(cap_y + ROWS * CAP_PITCH + 6.0)
-x_trunk = g(-x0 + 6.0)
-x_pair = g(CAP_PITCH)
-for r, pairs in ((1, (("outn", -1), ("outp", 1))), (2, (("outp", -1), ("outn", 1)))):
-    yc = g(cap_y + (r + 0.5) * CAP_PITCH)
-    for net, sign in pairs:
-        xm = sign * x_pair
-        metal("tm1", net, xm - CAP_PITCH / 2, yc - 2.5, xm + CAP_PITCH / 2, yc + 2.5)
-        via("tm1", xm, yc)
-for net, sign in (("outn", -1), ("outp", 1)):
-    vwire("tm2", net, sign * x_pair, out_y - 1.0, cap_y + 1.5 * CAP_PITCH + 1.0, 2.0)
-    hwire("tm2", net, y_bottom, sign * x_pair, sign * (x_trunk + 1.0), 2.0)
-    label("tm2", net, sign * x_pair, y_bottom)
+x_gap = g((columns[1] + columns[2]) / 2)
+x_outer, x_inner = x_gap - 3.5, x_gap + 3.5
+y_n, y_p = g(cap_y - 12.0), g(cap_y - 5.0)
+for r, net, x in ((1, "outn", x_outer), (1, "outp", -x_outer), (2, "outp", x_inner), (2, "outn", -x_inner)):
+    left = columns[1] if x < 0 else columns[3]
+    metal("tm1", net, left + C_UNIT / 2 - 1.0, rows[r] - 1.2, left + C_UNIT + PAIR_GAP - C_UNIT / 2 + 1.0, rows[r] + 1.2)
+    via("tm1", x, rows[r])
+for net, sign in (("outn", 1), ("outp", -1)):
+    vwire("tm2", net, sign * x_outer, out_y - 1.0, rows[1] + 1.0, 2.0)
+    vwire("tm2", net, -sign * x_inner, (y_n if net == "outn" else y_p) - 1.0, rows[2] + 1.0, 2.0)
+hwire("tm2", "outn", y_n, x_outer - 1.0, -x_inner + 1.0, 2.0)
 
-# Row 2 reaches the trunks over the top, and outp passes under outn there on TopMetal1.
-yc = g(cap_y + 2.5 * CAP_PITCH)
-vwire("tm2", "outn", -x_trunk, y_bottom - 1.0, y_top + 1.0, 2.0)
-hwire("tm2", "outn", y_top, -x_trunk, x_pair + 1.0, 2.0)
-vwire("tm2", "outn", x_pair, yc - 1.0, y_top + 1.0, 2.0)
-vwire("tm2", "outp", x_trunk, y_bottom - 1.0, y_top + 5.0, 2.0)
-hwire("tm2", "outp", y_top + 4.0, -x_pair - 1.0, x_trunk, 2.0)
-vwire("tm2", "outp", -x_pair, yc - 1.0, y_top - 3.0, 2.0)
-metal("tm1", "outp", -x_pair - 1.0, y_top - 5.0, -x_pair + 1.0, y_top + 5.0)
-via("tm1", -x_pair, y_top - 4.0)
-via("tm1", -x_pair, y_top + 4.0)
+# outp passes under the outn feed on TopMetal1
+hwire("tm2", "outp", y_p, x_inner - 1.0, -x_inner - 3.0, 2.0)
+hwire("tm2", "outp", y_p, -x_inner + 3.0, -x_outer + 1.0, 2.0)
+metal("tm1", "outp", -x_inner - 5.0, y_p - 1.0, -x_inner + 5.0, y_p + 1.0)
+via("tm1", -x_inner - 4.0, y_p)
+via("tm1", -x_inner + 4.0, y_p)
 
 # bottom plates to vss down the side columns
 for sign in (1, -1):
     mirror = sign < 0
-    hwire("m4", "vss", cap_y - 2.0, slot("vss") - 0.3, -x0 + 2.0, 1.0)
+    hwire("m4", "vss", cap_y - 2.0, slot("vss") - 0.3, columns[-1] + C_UNIT / 2 + 2.0, 1.0)
     for i in range(6):
-        via("m4", -x0 - 2.0 * i, cap_y - 2.0)
+        via("m4", columns[-1] + C_UNIT / 2 - 2.0 * i, cap_y - 2.0)
     drop("vss", slot("vss"), -100, cap_y)
 mirror = False
 
