@@ -21,7 +21,7 @@ top = ly.create_cell("zardi_core")
 L = {name: ly.layer(*number) for name, number in LAYERS.items()}
 mirror = False   # draw the left half as the mirror image of the right
 drawn = {layer: [] for layer in SPACE}
-tracks = []      # (net, layer, y or x, lo, hi) of every horizontal or vertical wire
+tracks = []      # (net, layer, y, x1, x2) of every horizontal wire
 
 
 def g(value):
@@ -74,7 +74,7 @@ def stack(net, x, y, low, high):
 def hwire(layer, net, y, x1, x2, width=0.3):
     metal(layer, net, x1, y - width / 2, x2, y + width / 2)
     lo, hi = sorted((flip_x(x1), flip_x(x2)))
-    tracks.append((net, layer, "h", g(y), lo, hi))
+    tracks.append((net, layer, g(y), lo, hi))
 
 
 def vwire(layer, net, x, y1, y2, width=0.3):
@@ -84,7 +84,7 @@ def vwire(layer, net, x, y1, y2, width=0.3):
 def drop(net, x, low=-1e9, high=1e9):
     """An M3 line at x joining every M2 track and M4 rail of the net that it crosses."""
     real = flip_x(x)
-    ys = [(y, layer) for n, layer, _, y, lo, hi in tracks
+    ys = [(y, layer) for n, layer, y, lo, hi in tracks
           if n == net and layer in ("m2", "m4") and lo + 0.2 <= real <= hi - 0.2 and low <= y <= high]
     if len(ys) < 2:
         raise RuntimeError(f"drop {net} at {x} meets {len(ys)} wires")
@@ -93,8 +93,8 @@ def drop(net, x, low=-1e9, high=1e9):
     vwire("m3", net, x, min(ys)[0] - 0.2, max(ys)[0] + 0.2)
 
 
-def place(kind, params, x, y, rotation=0, turned=False):
-    cell = ly.create_cell(kind, "SG13_dev", params)
+def place(kind, params, x, y, rotation=0, turned=False, cell=None):
+    cell = cell or ly.create_cell(kind, "SG13_dev", params)
     local = pya.DCplxTrans(1, rotation, turned, x, y)
     real = pya.DCplxTrans(1, 180, True, 0, 0) * local if mirror else local
     top.insert(pya.DCellInstArray(cell.cell_index(), real))
@@ -116,7 +116,7 @@ def row(x, y, units, sd, gates, span=None, tap=None, well=False, gap=0.8):
         turned = len(unit) > 7 and unit[7]
         cell = ly.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": ng})
         width = pya.Region(cell.begin_shapes_rec(L["activ"])).bbox().to_dtype(ly.dbu).width()
-        cell, local = place(kind, {"w": w, "l": l, "ng": ng}, left + width if turned else left, y, 180 if turned else 0, turned)
+        cell, local = place(kind, None, left + width if turned else left, y, 180 if turned else 0, turned, cell)
         act = parts(cell, local, "activ")
         act = pya.DBox(min(b.left for b in act), min(b.bottom for b in act), max(b.right for b in act), max(b.top for b in act))
         local_stripes = sorted(pya.Region(cell.begin_shapes_rec(L["m1"])).each_merged(), key=lambda p: p.bbox().left)
@@ -133,16 +133,16 @@ def row(x, y, units, sd, gates, span=None, tap=None, well=False, gap=0.8):
         return [(level, x1, x2)] if isinstance(level, str) else level
 
     def level_of(levels, ys, net, at):
-        for level, ly_ in zip(levels, ys):
+        for level, level_y in zip(levels, ys):
             for n, a, b in segments(level):
                 if n == net and a + 0.2 <= at <= b - 0.2:
-                    return ly_
+                    return level_y
         raise RuntimeError(f"no track for {net} at {at}")
 
     for levels, ys in ((sd, levels_y), (gates, gates_y)):
-        for level, ly_ in zip(levels, ys):
+        for level, level_y in zip(levels, ys):
             for n, a, b in segments(level):
-                hwire("m2", n, ly_, a, b)
+                hwire("m2", n, level_y, a, b)
 
     for act, stripes, p1, p2, s, gate, d in placed:
         bar = act.top + 0.15
@@ -243,15 +243,15 @@ tail_b = nmos("30u", "2u", 4, "vss", "vbn", "sb")
 tail_dummy = nmos("30u", "2u", 4, "vss", "vss", "vss")
 y = above(hold, 3)
 t0 = row(-31.46, y, [tail_dummy, tail_a, tail_b, tail_b, tail_a, tail_dummy], ["sa", "sb", "vss"], ["vbn"], tap="p")
-t1 = row(-31.46, above(t0, 3), [tail_dummy, tail_b, tail_a, tail_a, tail_b, tail_dummy], ["sa", "sb", "vss"], ["vbn"], tap="p")
+t1 = row(-31.46, above(t0, 3), [tail_dummy, tail_b, tail_a, tail_a, tail_b, tail_dummy], ["sb", "sa", "vss"], ["vbn"], tap="p")
 
 # CENTRE: INPUT PAIR
 in_a = nmos("50u", "0.7u", 5, "sa", "inp", "xa")
 in_b = nmos("50u", "0.7u", 5, "sb", "inn", "xb")
 in_dummy = nmos("50u", "0.7u", 5, "vss", "vss", "vss")
-levels = ["xa", "xb", "sa", "sb", "vss"]
-i0 = row(-19.1, above(t1, 5), [in_dummy, in_a, in_b, in_b, in_a, in_dummy], levels, ["inp", "inn"], tap="p")
-i1 = row(-19.1, above(i0, 5), [in_dummy, in_b, in_a, in_a, in_b, in_dummy], levels, ["inp", "inn"], tap="p")
+# The second row of each quad takes its tracks in the opposite order, so both sides see the same wiring.
+i0 = row(-19.1, above(t1, 5), [in_dummy, in_a, in_b, in_b, in_a, in_dummy], ["xa", "xb", "sa", "sb", "vss"], ["inp", "inn"], tap="p")
+i1 = row(-19.1, above(i0, 5), [in_dummy, in_b, in_a, in_a, in_b, in_dummy], ["xb", "xa", "sb", "sa", "vss"], ["inn", "inp"], tap="p")
 
 # CENTRE: NMOS CASCODES AND RESET NMOS
 n_row = row(-11.83, above(i1, 4),
@@ -267,7 +267,7 @@ label("m2", "xb", 6.0, n_row["sd"][2])
 p_row = row(-21.86, above(n_row, 4, 2.5),
             [pmos("110u", "0.35u", 22, "ya", "gpa", "outn", True), pmos("80u", "0.13u", 16, "outp", "rstb", "outn"),
              pmos("110u", "0.35u", 22, "yb", "gpb", "outp")],
-            [[("outn", -22.16, 4.6)], [("outp", -4.6, 22.16)], [("ya", -22.16, -0.4), ("yb", 0.4, 22.16)], "vdd"],
+            [[("outp", -4.6, 22.16)], [("outn", -22.16, 4.6)], [("ya", -22.16, -0.4), ("yb", 0.4, 22.16)], "vdd"],
             [[("gpa", -22.16, -4.6), ("rstb", -4.2, 4.2), ("gpb", 4.6, 22.16)]], gap=1.27, tap="n", well=True)
 label("m2", "rstb", 0.0, p_row["gates"][0])
 label("m2", "ya", -12.0, p_row["sd"][2])
@@ -277,13 +277,14 @@ label("m2", "yb", 12.0, p_row["sd"][2])
 src_a = pmos("36u", "1u", 4, "vdd_a", "vsrc", "ya")
 src_b = pmos("36u", "1u", 4, "vdd_b", "vsrc", "yb")
 src_dummy = pmos("36u", "1u", 4, "vdd", "vdd", "vdd")
-levels = ["ya", "yb", "vdd_a", "vdd_b", "vdd"]
-s0 = row(-19.46, above(p_row, 5), [src_dummy, src_a, src_b, src_b, src_a, src_dummy], levels, ["vsrc"], tap="n", well=True)
-s1 = row(-19.46, above(s0, 5), [src_dummy, src_b, src_a, src_a, src_b, src_dummy], levels, ["vsrc"], tap="n", well=True)
+s0 = row(-19.46, above(p_row, 5), [src_dummy, src_a, src_b, src_b, src_a, src_dummy], ["ya", "yb", "vdd_a", "vdd_b", "vdd"], ["vsrc"],
+         tap="n", well=True)
+s1 = row(-19.46, above(s0, 5), [src_dummy, src_b, src_a, src_a, src_b, src_dummy], ["yb", "ya", "vdd_b", "vdd_a", "vdd"], ["vsrc"],
+         tap="n", well=True)
 box("nwell", -19.86, p_row["bottom"] - 0.4, 19.86, s1["top"])
 label("m2", "vsrc", 0.0, s1["gates"][0])
-label("m2", "vdd_a", -3.0, s1["sd"][2])
-label("m2", "vdd_b", 3.0, s1["sd"][3])
+label("m2", "vdd_a", -3.0, s0["sd"][2])
+label("m2", "vdd_b", 3.0, s0["sd"][3])
 
 # CENTRE: VERTICAL JOINS
 drop("inp", -3.0, hold["bottom"], i1["top"])
