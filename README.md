@@ -83,6 +83,8 @@ Two commands do the set-up and the work on a fresh machine with the tools below:
 |---|---|
 | `make` | builds the SAR control from source and runs the eight-level sweep on transistors at the typical corner, printing each code beside its held voltage |
 | `make test` | the project's tests (pytest) and `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws the core, `build/layout/zardi_core.gds`, from `layout/zardi_core.py` (`make test` builds it first) |
+| `make layout-png` | renders that layout to `doc/zardi_core_layout.png` |
 | `make channel-range` | a record outside CI: the sweep at the typical corner followed by windows at 1.5 and 2.5 times full scale and at zero, where the codes must clamp at 255 above the span and read 0 at zero, without wrapping |
 | `make channel-phase` | a record outside CI: the sweep at the typical corner with the pulse train moved by half a pulse period, so every window ends in the middle of a pulse |
 
@@ -91,7 +93,8 @@ Two commands do the set-up and the work on a fresh machine with the tools below:
 built yet.
 
 The project needs ngspice 45 with XSPICE (d_cosim with Icarus), Icarus Verilog, GNU
-make, Python 3.11 and `signoff`, the project's sign-off tool. Only the last line of a
+make, Python 3.11, KLayout with the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`, the
+project's sign-off tool. Only the last line of a
 `signoff run`, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that every failing item is
 on the pending list.
 
@@ -102,6 +105,7 @@ on the pending list.
 | `ip/` | one SPICE subcircuit a block, `gen_dac.py` with the DAC array it writes |
 | `rtl/` | `zardi_sar.sv`, the SAR control |
 | `benches/` | ngspice decks, their post scripts and the logic testbenches |
-| `signoff/` | `zardi.toml`, the locked limits and `pending` |
+| `layout/` | `zardi_core.py`, the klayout.db script of the drawn core, and `render.py` for its picture |
+| `signoff/` | `zardi.toml`, `zardi_core.toml` (the drawn core alone), the locked limits and `pending` |
 | `tests/` | pytest for the measurement scripts, with inputs in `tests/cases/` |
-| `doc/` | `design_review.rst`, `design_notes.md`, the records made outside CI (`records-*.md`) and the results-table writer |
+| `doc/` | `design_review.rst`, `design_notes.md`, the records made outside CI (`records-*.md`), the results-table writer and the core's layout picture |
