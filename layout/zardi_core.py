@@ -449,8 +449,8 @@ x_gap = g((columns[1] + columns[2]) / 2)
 x_outer, x_inner = x_gap - 3.5, x_gap + 3.5
 y_n, y_p = g(cap_y - 12.0), g(cap_y - 5.0)
 for r, net, x in ((1, "outn", x_outer), (1, "outp", -x_outer), (2, "outp", x_inner), (2, "outn", -x_inner)):
-    left = columns[1] if x < 0 else columns[3]
-    metal("tm1", net, left + C_UNIT / 2 - 1.0, rows[r] - 1.2, left + C_UNIT + PAIR_GAP - C_UNIT / 2 + 1.0, rows[r] + 1.2)
+    first = columns[1] if x < 0 else columns[3]
+    metal("tm1", net, first + C_UNIT / 2 - 1.0, rows[r] - 1.2, first + C_UNIT + PAIR_GAP - C_UNIT / 2 + 1.0, rows[r] + 1.2)
     via("tm1", x, rows[r])
 for net, sign in (("outn", 1), ("outp", -1)):
     vwire("tm2", net, sign * x_outer, out_y - 1.0, rows[1] + 1.0, 2.0)
