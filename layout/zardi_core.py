@@ -224,11 +224,14 @@ for k, net in enumerate(BAND):
         label("m4", net, -X_EDGE + 0.5, -2.0 - 0.8 * k)
 
 # CENTRE: INPUT SHORT AND DEGENERATION
-hold = row(-1.17, 3.0, [nmos("20u", "0.13u", 4, "inp", "hold", "inn")], ["inp", "inn", "vss"], ["hold"],
-           span=(-12.0, 12.0), tap="p")
+# The charge dummies flank the short, each on its own input.
+hold = row(-3.29, 3.0, [nmos("10u", "0.13u", 2, "inp", "holdb", "inp"), nmos("20u", "0.13u", 4, "inp", "hold", "inn"),
+                        nmos("10u", "0.13u", 2, "inn", "holdb", "inn", True)],
+           ["inp", "inn", "vss"], ["hold", "holdb"], span=(-12.0, 12.0), tap="p")
 label("m2", "inp", -2.0, hold["sd"][0])
 label("m2", "inn", 2.0, hold["sd"][1])
 label("m2", "hold", 0.0, hold["gates"][0])
+label("m2", "holdb", 0.0, hold["gates"][1])
 
 cell, local = place("rppd", {"w": "1u", "l": "6u", "b": 0}, 3.0, hold["bottom"] - 2.2, 90)
 heads = sorted(parts(cell, local, "m1"), key=lambda b: b.left)
@@ -274,14 +277,14 @@ label("m2", "ya", -12.0, p_row["sd"][2])
 label("m2", "yb", 12.0, p_row["sd"][2])
 
 # CENTRE: PMOS SOURCES
-src_a = pmos("36u", "1u", 4, "vdd_a", "vsrc", "ya")
-src_b = pmos("36u", "1u", 4, "vdd_b", "vsrc", "yb")
-src_dummy = pmos("36u", "1u", 4, "vdd", "vdd", "vdd")
-s0 = row(-19.46, above(p_row, 5), [src_dummy, src_a, src_b, src_b, src_a, src_dummy], ["ya", "yb", "vdd_a", "vdd_b", "vdd"], ["vsrc"],
+src_a = pmos("30u", "1.2u", 4, "vdd_a", "vsrc", "ya")
+src_b = pmos("30u", "1.2u", 4, "vdd_b", "vsrc", "yb")
+src_dummy = pmos("30u", "1.2u", 4, "vdd", "vdd", "vdd")
+s0 = row(-21.86, above(p_row, 5), [src_dummy, src_a, src_b, src_b, src_a, src_dummy], ["ya", "yb", "vdd_a", "vdd_b", "vdd"], ["vsrc"],
          tap="n", well=True)
-s1 = row(-19.46, above(s0, 5), [src_dummy, src_b, src_a, src_a, src_b, src_dummy], ["yb", "ya", "vdd_b", "vdd_a", "vdd"], ["vsrc"],
+s1 = row(-21.86, above(s0, 5), [src_dummy, src_b, src_a, src_a, src_b, src_dummy], ["yb", "ya", "vdd_b", "vdd_a", "vdd"], ["vsrc"],
          tap="n", well=True)
-box("nwell", -19.86, p_row["bottom"] - 0.4, 19.86, s1["top"])
+box("nwell", -22.56, p_row["bottom"] - 0.4, 22.56, s1["top"])
 label("m2", "vsrc", 0.0, s1["gates"][0])
 label("m2", "vdd_a", -3.0, s0["sd"][2])
 label("m2", "vdd_b", 3.0, s0["sd"][3])
@@ -349,11 +352,12 @@ def side(n):
     label("m2", n["auxx"], XS + 12.0, bn1["gates"][0])
     ring(XS - 1.6, bn0["bottom"] - 1.6, XS + 22.6, bn2["top"] + 1.6)
 
-    cell, local = place("cmim", {"w": "8u", "l": "8u"}, XS + 25.0, bn0["bottom"] + 4.0)
+    # The compensation capacitor covers its own amplifier, with the vss bottom plate as a shield.
+    cell, local = place("cmim", {"w": "16u", "l": "16u"}, XS + 5.6, bn0["bottom"] + 12.0)
     plate = parts(cell, local, "tm1")[0]
     bottom_plate = parts(cell, local, "m5")[0]
-    xg, yg = g(plate.left + 1.0), bn2["sd"][2]
-    metal("tm1", n["gn"], plate.left, plate.top - 2.0, plate.left + 2.0, yg + 1.0)
+    xg, yg = XS + 26.2, bn2["sd"][2]
+    metal("tm1", n["gn"], plate.right - 2.0, yg - 1.0, xg + 1.0, yg + 1.0)
     stack(n["gn"], xg, yg, "m3", "tm1")
     hwire("m4", n["gn"], yg, local_slot(3) - 0.3, xg + 0.3)
     vwire("m3", n["gn"], xg, yg, gn_y + 0.2)
@@ -387,9 +391,9 @@ def side(n):
              [nmos("10u", "1u", 2, n["s2"], "vcmo", "vcmfb"), nmos("10u", "1u", 2, n["s1"], n["out"], "dump"),
               nmos("8u", "0.35u", 1, n["t2"], "vicm", n["s2"]), nmos("8u", "0.35u", 1, n["t1"], "vicm", n["s1"]),
               nmos("8u", "2u", 1, "vss", "vbn", n["t2"]), nmos("8u", "2u", 1, "vss", "vbn", n["t1"])],
-             ["dump", "vcmfb", n["s1"], n["s2"], n["t1"], n["t2"], "vss"], ["vbn", "vicm", "vcmo", [(n["out"], XS + 8.7, XS + 10.0)]],
+             ["dump", "vcmfb", [(n["s1"], XS - 0.3, XS + 31.5)], [(n["s2"], XS - 0.3, XS + 31.5)], n["t1"], n["t2"], "vss"], ["vbn", "vicm", "vcmo", [(n["out"], XS + 8.7, XS + 10.0)]],
              span=(XS - 0.3, XS + 26.0), gap=0.6, tap="p")
-    c1 = row(XS + 4.0, above(c0, 3, 2.0), [pmos("20u", "1u", 2, "vdd", n["load"], n["mid"]),
+    c1 = row(XS + 4.0, above(c0, 3, 2.0), [pmos("16.5u", "1.2u", 2, "vdd", n["load"], n["mid"]),
                                           pmos("40u", "0.5u", 4, n["mid"], "vbpc", n["load"])],
              [n["load"], n["mid"], "vdd"], [n["load"], "vbpc"], span=SPAN, tap="n", well=True)
     drop(n["load"], local_slot(3), c1["bottom"], c1["top"])
@@ -397,13 +401,14 @@ def side(n):
     vwire("m3", n["out"], XS + 9.4, c0["gates"][3] - 0.2, out_y)
     stack(n["out"], XS + 9.4, out_y, "m3", "tm2")
 
-    cell, local = place("rppd", {"w": "0.5u", "l": "135u", "b": 0}, XS + 24.5, c0["sd"][2] + 0.28)
-    heads = sorted(parts(cell, local, "m1"), key=lambda b: b.bottom)
-    xr = g(heads[0].center().x)
-    via("m1", xr, c0["sd"][2])
-    stack(n["s2"], xr, g(heads[1].center().y), "m1", "m3")
-    vwire("m3", n["s2"], xr, c0["sd"][3] - 0.2, g(heads[1].center().y))
-    via("m2", xr, c0["sd"][3])
+    # Extraction counts each bend as 2 w + ps of length, so the ten stripes are cut to keep 400 um.
+    stripe = g((400.0 - 9 * (2 * 0.5 + 0.18)) / 10)
+    cell, local = place("rppd", {"w": "0.5u", "l": f"{stripe}u", "b": 9}, XS + 24.5, c0["sd"][2] + 0.28)
+    heads = sorted(parts(cell, local, "m1"), key=lambda b: b.left)
+    for head, level in zip(heads, c0["sd"][2:4]):
+        xr = g(head.center().x)
+        box("m1", xr - 0.13, level - 0.155, xr + 0.13, head.top)
+        via("m1", xr, level)
 
     for net in SLOTS:
         drop(net, slot(net), -100, c1["top"] + 2.0)
