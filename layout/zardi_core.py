@@ -391,7 +391,8 @@ def side(n):
              [nmos("10u", "1u", 2, n["s2"], "vcmo", "vcmfb"), nmos("10u", "1u", 2, n["s1"], n["out"], "dump"),
               nmos("8u", "0.35u", 1, n["t2"], "vicm", n["s2"]), nmos("8u", "0.35u", 1, n["t1"], "vicm", n["s1"]),
               nmos("8u", "2u", 1, "vss", "vbn", n["t2"]), nmos("8u", "2u", 1, "vss", "vbn", n["t1"])],
-             ["dump", "vcmfb", [(n["s1"], XS - 0.3, XS + 31.5)], [(n["s2"], XS - 0.3, XS + 31.5)], n["t1"], n["t2"], "vss"], ["vbn", "vicm", "vcmo", [(n["out"], XS + 8.7, XS + 10.0)]],
+             ["dump", "vcmfb", [(n["s1"], XS - 0.3, XS + 31.5)], [(n["s2"], XS - 0.3, XS + 31.5)], n["t1"], n["t2"], "vss"],
+             ["vbn", "vicm", "vcmo", [(n["out"], XS + 8.7, XS + 10.0)]],
              span=(XS - 0.3, XS + 26.0), gap=0.6, tap="p")
     c1 = row(XS + 4.0, above(c0, 3, 2.0), [pmos("16.5u", "1.2u", 2, "vdd", n["load"], n["mid"]),
                                           pmos("40u", "0.5u", 4, n["mid"], "vbpc", n["load"])],
@@ -401,9 +402,9 @@ def side(n):
     vwire("m3", n["out"], XS + 9.4, c0["gates"][3] - 0.2, out_y)
     stack(n["out"], XS + 9.4, out_y, "m3", "tm2")
 
-    # Extraction counts each bend as 2 w + ps of length, so the ten stripes are cut to keep 400 um.
+    # LVS counts each bend as 2 w + ps of length, so the ten stripes are cut to keep 400 um.
     stripe = g((400.0 - 9 * (2 * 0.5 + 0.18)) / 10)
-    cell, local = place("rppd", {"w": "0.5u", "l": f"{stripe}u", "b": 9}, XS + 24.5, c0["sd"][2] + 0.28)
+    cell, local = place("rppd", {"w": "0.5u", "l": f"{stripe:.3f}u", "b": 9, "ps": "0.18u"}, XS + 24.5, c0["sd"][2] + 0.28)
     heads = sorted(parts(cell, local, "m1"), key=lambda b: b.left)
     for head, level in zip(heads, c0["sd"][2:4]):
         xr = g(head.center().x)
