@@ -1,6 +1,5 @@
 .param edge = 100p
 .param tp = {20n / 3}
-.param peak = 60m
 .csparam overrange = {overrange}
 
 * SUPPLY AND BIAS
@@ -64,7 +63,7 @@ ratn atn_s atn 500
 
 * CHANNEL
 xafe inp inn atp atn tsel ibias vrefp vrefn vcm
-+ rsti rstd top smp cnv b7 b6 b5 b4 b3 b2 b1 b0 clk cmp
++ rsti rstd top smp cnv hold b7 b6 b5 b4 b3 b2 b1 b0 clk cmp
 + outp outn topp topn gb_top vicm vdd 0 zardi_afe
 .include "$ROOT/ip/zardi_core.spice"
 .include "$ROOT/ip/zardi_afe.spice"
@@ -76,10 +75,10 @@ xafe inp inn atp atn tsel ibias vrefp vrefn vcm
 vrstn rstn_s 0 pwl(0 {vdd} 0.2n {vdd} {0.2n + edge} 0 53n 0 {53n + edge} {vdd})
 ccmp cmp 0 2f
 aadc [clk rstn_s cmp] [d_clk d_rstn d_cmp] in_bridge
-asar [d_clk d_rstn d_cmp] [d_rsti d_rstd d_top d_smp d_cnv d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0
+asar [d_clk d_rstn d_cmp] [d_rsti d_rstd d_top d_smp d_cnv d_hold d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0
 + d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid] sar
-adrv [d_rsti d_rstd d_top d_smp d_cnv d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0]
-+ [l_rsti l_rstd l_top l_smp l_cnv l_b7 l_b6 l_b5 l_b4 l_b3 l_b2 l_b1 l_b0] out_bridge
+adrv [d_rsti d_rstd d_top d_smp d_cnv d_hold d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0]
++ [l_rsti l_rstd l_top l_smp l_cnv l_hold l_b7 l_b6 l_b5 l_b4 l_b3 l_b2 l_b1 l_b0] out_bridge
 acode [d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid] [c7 c6 c5 c4 c3 c2 c1 c0 valid] out_bridge
 .model in_bridge adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
 .model out_bridge dac_bridge out_low=0 out_high={vdd} t_rise={edge} t_fall={edge}
@@ -87,12 +86,14 @@ acode [d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid] [c7 c6 c5 c4 c3 c2 c1 c0
 
 * POWER-ON STATE
 * Icarus has no state during the operating point, where every d_cosim output is low.
-* The reset controls are held high until 0.6 ns, after the logic's own reset has taken
-* over, so the operating point starts with the integrator and the DAC in reset.
+* The reset controls and hold are held high until 0.6 ns, after the logic's own reset has
+* taken over, so the operating point starts with the integrator and the DAC in reset and
+* the inputs shorted.
 vpor por 0 pwl(0 {vdd} 0.5n {vdd} {0.5n + edge} 0)
 bporrsti p_rsti 0 v = max(v(l_rsti), v(por))
 bporrstd p_rstd 0 v = max(v(l_rstd), v(por))
 bportop p_top 0 v = max(v(l_top), v(por))
+bporhold p_hold 0 v = max(v(l_hold), v(por))
 
 * LOGIC OUTPUT RESISTANCE
 rrsti p_rsti rsti 1k
@@ -100,6 +101,7 @@ rrstd p_rstd rstd 1k
 rtop p_top top 1k
 rsmp l_smp smp 1k
 rcnv l_cnv cnv 1k
+rhold p_hold hold 1k
 rb7 l_b7 b7 1k
 rb6 l_b6 b6 1k
 rb5 l_b5 b5 1k
@@ -119,7 +121,8 @@ rb0 l_b0 b0 1k
 .control
 set num_threads=1
 save vdd outp outn gb_top c7 c6 c5 c4 c3 c2 c1 c0 valid
-+ xafe.g_rsti xafe.gb_rsti xafe.g_rstd xafe.gb_rstd xafe.g_smp xafe.gb_smp
++ xafe.g_rsti xafe.gb_rsti xafe.g_hold xafe.g_rstd xafe.gb_rstd xafe.g_smp xafe.gb_smp
++ xafe.g_ref7 xafe.gb_ref7
 + i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
 let periods = 10 + 4 * overrange
 let t_stop = periods * 100n + 138n
@@ -160,12 +163,20 @@ while period <= periods
   let level = levels[period]
   let tsel = period eq 10
 
+  * Integrator reset opening to input short opening
+  let t0 = start - 2n
+  meas tran t_free_n when v(xafe.g_rsti)=$&vh fall=1 td=$&t0
+  meas tran t_free_p when v(xafe.gb_rsti)=$&vh rise=1 td=$&t0
+  meas tran t_release when v(xafe.g_hold)=$&vh fall=1 td=$&t0
+  let rsti_to_hold_ps = (t_release - max(t_free_n, t_free_p)) * 1e12
+
   * Sampling instant
-  let t0 = start + 45n
+  let t0 = start + 53n
   meas tran t_top when v(gb_top)=$&vh rise=1 td=$&t0
   meas tran v_outp find v(outp) at=$&t_top
   meas tran v_outn find v(outn) at=$&t_top
   let held_mv = (v_outp - v_outn) * 1e3
+  let edge_to_top_ps = (t_top - start - 55n) * 1e12
 
   * DAC reset opening to input switches closing
   let t0 = start + 38n
@@ -175,15 +186,18 @@ while period <= periods
   meas tran t_smp_p when v(xafe.gb_smp)=$&vh fall=1 td=$&t0
   let rstd_to_smp_ps = (min(t_smp_n, t_smp_p) - max(t_rstd_n, t_rstd_p)) * 1e12
 
-  * Top plates and input switches opening to integrator reset closing
+  * Top plates opening to input switches opening, then to integrator reset and MSB trial
   let t0 = start + 53n
   meas tran t_open_n when v(xafe.g_smp)=$&vh fall=1 td=$&t0
   meas tran t_open_p when v(xafe.gb_smp)=$&vh rise=1 td=$&t0
   meas tran t_rsti_n when v(xafe.g_rsti)=$&vh rise=1 td=$&t0
   meas tran t_rsti_p when v(xafe.gb_rsti)=$&vh fall=1 td=$&t0
-  let t_rsti = min(t_rsti_n, t_rsti_p)
-  let top_to_rsti_ps = (t_rsti - t_top) * 1e12
-  let smp_to_rsti_ps = (t_rsti - max(t_open_n, t_open_p)) * 1e12
+  meas tran t_ref_n when v(xafe.g_ref7)=$&vh rise=1 td=$&t0
+  meas tran t_ref_p when v(xafe.gb_ref7)=$&vh fall=1 td=$&t0
+  let t_open = max(t_open_n, t_open_p)
+  let top_to_smp_ps = (min(t_open_n, t_open_p) - t_top) * 1e12
+  let smp_to_rsti_ps = (min(t_rsti_n, t_rsti_p) - t_open) * 1e12
+  let smp_to_ref_ps = (min(t_ref_n, t_ref_p) - t_open) * 1e12
 
   * Code, valid from 135 ns of the next period
   let t_code = start + 137n
@@ -200,7 +214,7 @@ while period <= periods
   let valid_ok = v_valid gt vh
 
   if period <= 10
-    echo "window $&period level $&level tsel $&tsel valid $&valid_ok code $&code held_mv $&held_mv rstd_to_smp_ps $&rstd_to_smp_ps top_to_rsti_ps $&top_to_rsti_ps smp_to_rsti_ps $&smp_to_rsti_ps" >> channel.txt
+    echo "window $&period level $&level tsel $&tsel valid $&valid_ok code $&code held_mv $&held_mv edge_to_top_ps $&edge_to_top_ps rstd_to_smp_ps $&rstd_to_smp_ps top_to_smp_ps $&top_to_smp_ps smp_to_rsti_ps $&smp_to_rsti_ps smp_to_ref_ps $&smp_to_ref_ps rsti_to_hold_ps $&rsti_to_hold_ps" >> channel.txt
   else
     echo "window $&period level $&level valid $&valid_ok code $&code held_mv $&held_mv" >> channel_range.txt
     if period eq 12

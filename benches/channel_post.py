@@ -8,7 +8,7 @@ LSB_MV = 400 / 256
 LEVELS = range(1, 9)
 TSEL_TARGET = 96
 SUPPLIES = ("vdd", "vrefp", "vrefn", "vcm")
-DELAYS = ("rstd_to_smp_ps", "top_to_rsti_ps", "smp_to_rsti_ps")
+DELAYS = ("edge_to_top_ps", "rstd_to_smp_ps", "top_to_smp_ps", "smp_to_rsti_ps", "smp_to_ref_ps", "rsti_to_hold_ps")
 WINDOW_KEYS = ("level", "tsel", "valid", "code", "held_mv") + DELAYS
 
 

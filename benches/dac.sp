@@ -39,13 +39,14 @@ vclk clks 0 pulse(0 {vdd} 0 {edge} {edge} {5n-edge} 10n)
 rclk clks clk 300
 
 * LOGIC-LEVEL CONTROLS
-* First conversion from the DAC reset state: sample at 50 ns, then codes 0, 1, 64, 128,
+* First conversion from the DAC reset state: sample at 55 ns, then codes 0, 1, 64, 128,
 * 192 and 255 on the falling edges from 55 ns. tsel is raised at 112 ns, the DAC resets at
-* 135 ns, and the second conversion samples the test pins at 150 ns and applies codes 95, 96, 97,
+* 135 ns, and the second conversion samples the test pins at 155 ns and applies codes 95, 96, 97,
 * 64 and 128 from 155 ns.
 vrsti rsti 0 pwl(0 {vdd} 0.1n {vdd} {0.1n+edge} 0 55n 0 {55n+edge} {vdd} 100n {vdd} {100n+edge} 0 155n 0 {155n+edge} {vdd})
+vhold hold 0 pwl(0 {vdd} 0.1n {vdd} {0.1n+edge} 0 50n 0 {50n+edge} {vdd} 100n {vdd} {100n+edge} 0 150n 0 {150n+edge} {vdd})
 vrstd rstd 0 pwl(0 {vdd} 40n {vdd} {40n+edge} 0 135n 0 {135n+edge} {vdd} 140n {vdd} {140n+edge} 0)
-vtop top 0 pwl(0 {vdd} 50n {vdd} {50n+edge} 0 135n 0 {135n+edge} {vdd} 150n {vdd} {150n+edge} 0)
+vtop top 0 pwl(0 {vdd} 55n {vdd} {55n+edge} 0 135n 0 {135n+edge} {vdd} 155n {vdd} {155n+edge} 0)
 vsmp smp 0 pwl(0 0 40n 0 {40n+edge} {vdd} 55n {vdd} {55n+edge} 0 140n 0 {140n+edge} {vdd} 155n {vdd} {155n+edge} 0)
 vcnv cnv 0 pwl(0 0 55n 0 {55n+edge} {vdd} 135n {vdd} {135n+edge} 0 155n 0 {155n+edge} {vdd})
 vb7 b7 0 pwl(0 0 85n 0 {85n+edge} {vdd} 135n {vdd} {135n+edge} 0 195n 0 {195n+edge} {vdd})
@@ -60,8 +61,8 @@ vb0 b0 0 pwl(0 0 65n 0 {65n+edge} {vdd} 75n {vdd} {75n+edge} 0 105n 0 {105n+edge
 + 155n 0 {155n+edge} {vdd} 165n {vdd} {165n+edge} 0 175n 0 {175n+edge} {vdd} 185n {vdd} {185n+edge} 0)
 
 * DRIVERS
-xdrv rsti rstd top smp cnv b7 b6 b5 b4 b3 b2 b1 b0 clk
-+ g_rsti gb_rsti g_rstd gb_rstd gb_top g_smp gb_smp
+xdrv rsti rstd top smp cnv hold b7 b6 b5 b4 b3 b2 b1 b0 clk
++ g_rsti gb_rsti g_hold g_rstd gb_rstd gb_top g_smp gb_smp
 + g_ref7 gb_ref7 g_ref6 gb_ref6 g_ref5 gb_ref5 g_ref4 gb_ref4
 + g_ref3 gb_ref3 g_ref2 gb_ref2 g_ref1 gb_ref1 g_ref0 gb_ref0
 + gb_zer7 gb_zer6 gb_zer5 gb_zer4 gb_zer3 gb_zer2 gb_zer1 gb_zer0 gb_zerd clkc
@@ -76,14 +77,19 @@ xdac vip vin atp atn tsel topp topn vrefp vrefn vcm vcmo g_smp gb_smp g_rstd gb_
 * LOADS
 xcomp topp topn clkc cmp cmpb vdd 0 zardi_comp
 * Integrator reset gate of zardi_intcap, its channel held at the output common mode
-xrstn outp_r g_rsti outn_r 0 sg13_lv_nmos w=160u l=0.13u ng=32 as=29.1p ad=27.2p ps=214.4u pd=170.9u
-xrstp outp_r gb_rsti outn_r vdd sg13_lv_pmos w=320u l=0.13u ng=64 as=57.9p ad=54.4p ps=425.7u pd=341.8u
+xrstn outp_r g_rsti outn_r 0 sg13_lv_nmos w=40u l=0.13u ng=8 as=8.8p ad=7.6p ps=53.52u pd=43.04u
+xrstp outp_r gb_rsti outn_r vdd sg13_lv_pmos w=80u l=0.13u ng=16 as=16.4p ad=15.2p ps=96.56u pd=86.08u
 rrstp vcmo outp_r 1k
 rrstn vcmo outn_r 1k
+* Input short of zardi_gm_stack behind the squarer's 2 kohm
+xshort inp_h g_hold inn_h 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=5p ad=3.8p ps=32u pd=21.52u
+rshortp vcmo inp_h 2k
+rshortn vcmo inn_h 2k
 ccmp cmp 0 5f
 ccmpb cmpb 0 3f
 
 .control
+set num_threads=1
 save v(vdd) topp topn vip_s vin_s
 tran 5p 200n 0 20p
 meas tran vsup find v(vdd) at=1n

@@ -32,11 +32,13 @@ rclk clks clk 300
 
 * LOGIC-LEVEL CONTROLS
 * The run starts with the DAC in reset, as the SAR holds it out of rst_n, because floating
-* top plates have no DC solution. From 40 ns: rejoin, sample at 50, then the trial register
-* of a conversion to 179 (10110011) stepping on the falling edges, and the reset at 135.
+* top plates have no DC solution. The integrator reset and the input short open at 0.1 ns.
+* From 40 ns: rejoin, inputs shorted at 50, sample at 55, then the trial register of a
+* conversion to 179 (10110011) stepping on the falling edges, and the reset at 135.
 vrsti rsti 0 pwl(0 {vdd} 0.1n {vdd} {0.1n+edge} 0 55n 0 {55n+edge} {vdd})
+vhold hold 0 pwl(0 {vdd} 0.1n {vdd} {0.1n+edge} 0 50n 0 {50n+edge} {vdd})
 vrstd rstd 0 pwl(0 {vdd} 40n {vdd} {40n+edge} 0 135n 0 {135n+edge} {vdd})
-vtop top 0 pwl(0 {vdd} 50n {vdd} {50n+edge} 0 135n 0 {135n+edge} {vdd})
+vtop top 0 pwl(0 {vdd} 55n {vdd} {55n+edge} 0 135n 0 {135n+edge} {vdd})
 vsmp smp 0 pwl(0 0 40n 0 {40n+edge} {vdd} 55n {vdd} {55n+edge} 0)
 vcnv cnv 0 pwl(0 0 55n 0 {55n+edge} {vdd} 135n {vdd} {135n+edge} 0)
 vb7 b7 0 pwl(0 0 55n 0 {55n+edge} {vdd})
@@ -49,8 +51,8 @@ vb1 b1 0 pwl(0 0 115n 0 {115n+edge} {vdd})
 vb0 b0 0 pwl(0 0 125n 0 {125n+edge} {vdd})
 
 * DEVICE UNDER TEST
-xdrv rsti rstd top smp cnv b7 b6 b5 b4 b3 b2 b1 b0 clk
-+ g_rsti gb_rsti g_rstd gb_rstd gb_top g_smp gb_smp
+xdrv rsti rstd top smp cnv hold b7 b6 b5 b4 b3 b2 b1 b0 clk
++ g_rsti gb_rsti g_hold g_rstd gb_rstd gb_top g_smp gb_smp
 + g_ref7 gb_ref7 g_ref6 gb_ref6 g_ref5 gb_ref5 g_ref4 gb_ref4
 + g_ref3 gb_ref3 g_ref2 gb_ref2 g_ref1 gb_ref1 g_ref0 gb_ref0
 + gb_zer7 gb_zer6 gb_zer5 gb_zer4 gb_zer3 gb_zer2 gb_zer1 gb_zer0 gb_zerd clkc
@@ -64,15 +66,20 @@ xdac vip vin atp atn tsel topp topn vrefp vrefn vcm vcmo g_smp gb_smp g_rstd gb_
 + gb_zer7 gb_zer6 gb_zer5 gb_zer4 gb_zer3 gb_zer2 gb_zer1 gb_zer0 gb_zerd vdd 0 zardi_dac
 xcomp topp topn clkc cmp cmpb vdd 0 zardi_comp
 * Integrator reset gate of zardi_intcap, its channel held at the output common mode
-xrstn outp_r g_rsti outn_r 0 sg13_lv_nmos w=160u l=0.13u ng=32 as=29.1p ad=27.2p ps=214.4u pd=170.9u
-xrstp outp_r gb_rsti outn_r vdd sg13_lv_pmos w=320u l=0.13u ng=64 as=57.9p ad=54.4p ps=425.7u pd=341.8u
+xrstn outp_r g_rsti outn_r 0 sg13_lv_nmos w=40u l=0.13u ng=8 as=8.8p ad=7.6p ps=53.52u pd=43.04u
+xrstp outp_r gb_rsti outn_r vdd sg13_lv_pmos w=80u l=0.13u ng=16 as=16.4p ad=15.2p ps=96.56u pd=86.08u
 rrstp vcmo outp_r 1k
 rrstn vcmo outn_r 1k
+* Input short of zardi_gm_stack behind the squarer's 2 kohm
+xshort inp_h g_hold inn_h 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=5p ad=3.8p ps=32u pd=21.52u
+rshortp vcmo inp_h 2k
+rshortn vcmo inn_h 2k
 ccmp cmp 0 5f
 ccmpb cmpb 0 5f
 
 .control
-save v(vdd) g_rsti gb_rsti g_rstd gb_rstd gb_top g_smp gb_smp g_ref7 gb_ref7 g_ref6 gb_ref6
+set num_threads=1
+save v(vdd) g_rsti gb_rsti g_hold g_rstd gb_rstd gb_top g_smp gb_smp g_ref7 gb_ref7 g_ref6 gb_ref6
 + g_ref5 gb_ref5 g_ref0 gb_ref0 gb_zer7 gb_zer6 gb_zer5 gb_zer4 gb_zer0 gb_zerd
 + topp topn cmp i(vddd)
 tran 5p 145n 0 20p
@@ -87,8 +94,15 @@ meas tran d1 when v(g_smp)=$&vh rise=1 td=$&t0
 meas tran d2 when v(gb_smp)=$&vh fall=1 td=$&t0
 let nov_rstd_smp = min(d1, d2) - max(p1, p2)
 
-* 55 NS: INPUT SWITCHES OPEN, THEN THE TRIAL AND THE INTEGRATOR RESET
+* 0.1 NS: INTEGRATOR RESET OPENS, THEN THE INPUT SHORT
+meas tran a1 when v(g_rsti)=$&vh fall=1
+meas tran a2 when v(gb_rsti)=$&vh rise=1
+meas tran a3 when v(g_hold)=$&vh fall=1
+let nov_rsti_hold = a3 - max(a1, a2)
+
+* 55 NS: TOP PLATES OPEN, THEN THE INPUT SWITCHES, THEN THE TRIAL AND THE INTEGRATOR RESET
 let t0 = 54.5n
+meas tran h1 when v(gb_top)=$&vh rise=1 td=$&t0
 meas tran q1 when v(g_smp)=$&vh fall=1 td=$&t0
 meas tran q2 when v(gb_smp)=$&vh rise=1 td=$&t0
 meas tran e1 when v(g_ref7)=$&vh rise=1 td=$&t0
@@ -99,13 +113,14 @@ meas tran e5 when v(gb_zerd)=$&vh fall=1 td=$&t0
 meas tran e6 when v(g_rsti)=$&vh rise=1 td=$&t0
 meas tran e7 when v(gb_rsti)=$&vh fall=1 td=$&t0
 let smp_open = max(q1, q2)
+let nov_top_smp = min(q1, q2) - h1
 let nov_smp_ref = min(min(e1, e2), min(e3, min(e4, e5))) - smp_open
 let nov_smp_rsti = min(e6, e7) - smp_open
 
-* 50 NS: TOP-PLATE SWITCH OPENS, LONG BEFORE THE INTEGRATOR RESET CLOSES
+* 50 NS: INPUT SHORT CLOSES
 let t0 = 49.5n
-meas tran h1 when v(gb_top)=$&vh rise=1 td=$&t0
-let nov_top_rsti = min(e6, e7) - h1
+meas tran k1 when v(g_hold)=$&vh rise=1 td=$&t0
+let hold_to_top = h1 - k1
 
 * 75 NS: BIT 6 SWAPS FROM ITS REFERENCE TO VCM
 let t0 = 74.5n
@@ -188,14 +203,18 @@ let nov_smp_rsti_ps = nov_smp_rsti * 1e12
 let nov_ref_zer_ps = nov_ref_zer * 1e12
 let nov_zer_ref_ps = nov_zer_ref * 1e12
 let nov_ref_rstd_ps = nov_ref_rstd * 1e12
-let nov_top_rsti_ps = nov_top_rsti * 1e12
-let gaps = vector(6)
+let nov_top_smp_ps = nov_top_smp * 1e12
+let nov_rsti_hold_ps = nov_rsti_hold * 1e12
+let hold_to_top_ns = hold_to_top * 1e9
+let gaps = vector(8)
 let gaps[0] = nov_rstd_smp_ps
 let gaps[1] = nov_smp_ref_ps
 let gaps[2] = nov_smp_rsti_ps
 let gaps[3] = nov_ref_zer_ps
 let gaps[4] = nov_zer_ref_ps
 let gaps[5] = nov_ref_rstd_ps
+let gaps[6] = nov_top_smp_ps
+let gaps[7] = nov_rsti_hold_ps
 let nov_min_ps = vecmin(gaps)
 let dac_v179_mv = v179 * 1e3
 let dac_v180_mv = v180 * 1e3
@@ -206,7 +225,9 @@ echo "nov_smp_rsti_ps = $&nov_smp_rsti_ps"
 echo "nov_ref_zer_ps = $&nov_ref_zer_ps"
 echo "nov_zer_ref_ps = $&nov_zer_ref_ps"
 echo "nov_ref_rstd_ps = $&nov_ref_rstd_ps"
-echo "nov_top_rsti_ps = $&nov_top_rsti_ps"
+echo "nov_top_smp_ps = $&nov_top_smp_ps"
+echo "nov_rsti_hold_ps = $&nov_rsti_hold_ps"
+echo "hold_to_top_ns = $&hold_to_top_ns"
 echo "nov_min_ps = $&nov_min_ps"
 echo "drv_power_uw = $&power_uw"
 echo "dac_v179_mv = $&dac_v179_mv"

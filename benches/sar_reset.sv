@@ -7,7 +7,7 @@ module sar_reset;
   logic       clk = 1'b1;
   logic       rst_n = 1'b1;
   logic       cmp;
-  logic       rsti, rstd, top, smp, cnv, valid;
+  logic       rsti, rstd, top, smp, cnv, hold, valid;
   logic [7:0] b, code;
   real        level = 77.5;
 
@@ -20,14 +20,20 @@ module sar_reset;
   int valids = 0;
   always @(posedge valid) valids++;
 
-  // The state must be known one step after an asynchronous assertion, before any edge.
+  // The state must be known one step after an asynchronous assertion, before any edge,
+  // with the inputs shorted and the integrator and the DAC in reset.
   int unknowns = 0;
+  int reset_errors = 0;
   task automatic assert_reset();
     rst_n = 1'b0;
     #0.01;
-    if (^{rsti, rstd, top, smp, cnv, valid, b, code} === 1'bx) begin
+    if (^{hold, rsti, rstd, top, smp, cnv, valid, b, code} === 1'bx) begin
       unknowns++;
       $display("%0t: unknown output right after reset", $realtime);
+    end else if ({hold, rsti, rstd, top, smp, cnv, valid} !== 7'b1111_000) begin
+      reset_errors++;
+      $display("%0t: hold..valid=%b right after reset, expected 1111000", $realtime,
+               {hold, rsti, rstd, top, smp, cnv, valid});
     end
   endtask
 
@@ -46,9 +52,10 @@ module sar_reset;
 
     unknowns += timing.unknowns;
     $display("valids = %0d", valids);
-    $display("state_errors = %0d", timing.mismatches);
+    $display("state_errors = %0d", timing.mismatches + reset_errors);
     $display("unknowns = %0d", unknowns);
-    if (timing.mismatches != 0) $fatal(1, "switch states or first valid out of order after reset");
+    if (timing.mismatches + reset_errors != 0)
+      $fatal(1, "switch states or first valid out of order after reset");
     $finish;
   end
 

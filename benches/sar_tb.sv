@@ -11,7 +11,7 @@ module sar_tb;
   logic       clk = 1'b1;
   logic       rst_n;
   logic       cmp;
-  logic       rsti, rstd, top, smp, cnv, valid;
+  logic       rsti, rstd, top, smp, cnv, hold, valid;
   logic [7:0] b, code;
   real        level = 0.0;
 

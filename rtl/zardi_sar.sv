@@ -10,6 +10,7 @@ module zardi_sar (
   output logic       top,
   output logic       smp,
   output logic       cnv,
+  output logic       hold,   // high while the Gm cell's inputs are shorted
   output logic [7:0] b,
   output logic [7:0] code,
   output logic       valid
@@ -37,40 +38,43 @@ module zardi_sar (
   // A control that closes on one clock edge and opens on the other is the AND of a
   // rising-edge and a falling-edge flop. Each flop moves only while the other one
   // holds the output, so every output edge comes from a single flop and cannot glitch.
+  // hold moves on rising edges only and top on falling edges only, so each is one flop.
   logic rsti_rise, rsti_fall;  // rsti: 55 -> 100
   logic rstd_rise, rstd_fall;  // rstd: 35 -> 40
-  logic top_rise,  top_fall;   // top:  35 -> 50
   logic smp_rise,  smp_fall;   // smp:  40 -> 55
 
+  // The inputs stay shorted from the end of the window through the integrator reset,
+  // and are released on the edge that opens the reset.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       rsti_rise <= 1'b1;
       rstd_rise <= 1'b1;
-      top_rise  <= 1'b1;
       smp_rise  <= 1'b0;
+      hold      <= 1'b1;
     end else begin
       rsti_rise <= next_phase != 4'd0;
       rstd_rise <= next_phase != 4'd4;
-      top_rise  <= next_phase != 4'd5;
       smp_rise  <= next_phase == 4'd4 || next_phase == 4'd5;
+      hold      <= next_phase >= 4'd5;      // 50 -> 100
     end
 
+  // The top plates open at 55 ns, 5 ns after hold has stopped the integration, on the
+  // same edge as smp and rsti. zardi_drv orders the three gate lines.
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       rsti_fall <= 1'b1;
       rstd_fall <= 1'b1;
-      top_fall  <= 1'b1;
       smp_fall  <= 1'b1;
+      top       <= 1'b1;
     end else begin
       rsti_fall <= phase >= 4'd5;
       rstd_fall <= phase == 4'd3 || !running;
-      top_fall  <= phase == 4'd3 || phase == 4'd4 || !running;
       smp_fall  <= phase != 4'd5;
+      top       <= phase == 4'd3 || phase == 4'd4 || !running;  // 35 -> 55
     end
 
   assign rsti = rsti_rise & rsti_fall;
   assign rstd = rstd_rise & rstd_fall;
-  assign top  = top_rise  & top_fall;
   assign smp  = smp_rise  & smp_fall;
 
   // TRIAL REGISTER

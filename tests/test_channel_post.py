@@ -55,9 +55,12 @@ def test_known_answer():
     assert result["code_lvl5"] == 122
     assert result["held_lvl5_mv"] == pytest.approx(188.28125)
     assert result["held_lvl8_mv"] == pytest.approx(300.0)
+    assert result["delay_edge_to_top_ps"] == pytest.approx(421)
     assert result["delay_rstd_to_smp_ps"] == pytest.approx(117)
-    assert result["delay_top_to_rsti_ps"] == pytest.approx(5030)
+    assert result["delay_top_to_smp_ps"] == pytest.approx(330)
     assert result["delay_smp_to_rsti_ps"] == pytest.approx(149)
+    assert result["delay_smp_to_ref_ps"] == pytest.approx(190)
+    assert result["delay_rsti_to_hold_ps"] == pytest.approx(171)
     assert result["power_uw"] == pytest.approx(1.2 * 150 + 0.8 * 10 + 0.6 * 2.5, abs=1e-9)
 
 
@@ -109,11 +112,18 @@ def test_worst_code_error_in_either_window(first, second):
     assert run(text)["code_err_lsb"] == pytest.approx(max(first, second) + 0.5)
 
 
+@pytest.mark.parametrize("delay", channel_post.DELAYS)
 @pytest.mark.parametrize("first, second", [(90.0, 60.0), (60.0, 90.0)])
-def test_shortest_delay_in_either_window(first, second):
-    text = replace_field(known_text(), 3, "smp_to_rsti_ps", first)
-    text = replace_field(text, 7, "smp_to_rsti_ps", second)
-    assert run(text)["delay_smp_to_rsti_ps"] == pytest.approx(60.0)
+def test_shortest_delay_in_either_window(delay, first, second):
+    text = replace_field(known_text(), 3, delay, first)
+    text = replace_field(text, 7, delay, second)
+    assert run(text)[f"delay_{delay}"] == pytest.approx(60.0)
+
+
+@pytest.mark.parametrize("delay", channel_post.DELAYS)
+def test_reversed_order_stays_negative(delay):
+    text = replace_field(known_text(), 6, delay, -25.0)
+    assert run(text)[f"delay_{delay}"] == pytest.approx(-25.0)
 
 
 @pytest.mark.parametrize("low, high", [(3, 0), (0, 3)])
@@ -168,6 +178,8 @@ def test_missing_supply_fails(tmp_path, capsys):
     ("code 96", "code 300"),
     ("valid 1 code 96", "valid 0 code 96"),
     ("level 4", "lvl 4"),
+    ("top_to_smp_ps 350", "top_to_rsti_ps 350"),
+    ("rsti_to_hold_ps 184", "rsti_to_hold_ps"),
     ("vrefp 0.8 10.0", "vrefp 0.8"),
     ("window 2", "windw 2"),
 ])

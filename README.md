@@ -28,6 +28,32 @@ gives 300 mV held and code 192. One LSB is 400 mV / 256 = 1.5625 mV.
                      switch controls through zardi_drv (buffers, non-overlap)
 ```
 
+## Timing
+
+The clock is 100 MHz, with rising edges at 0, 10, ... 90 ns of the bit period. The
+window runs from 0 to 50 ns. At 50 ns the Gm cell's inputs are shorted, which stops the
+integration, and the top plates open at 55 ns on a held output.
+
+| Time (ns) | Edge | Action |
+|---|---|---|
+| 0 | rise | integrator reset opens, then the input short opens, and the window starts |
+| 35 | fall | DAC reset to vcmo (bottom plates) and vcm (top plates), after the previous code |
+| 40 | rise | DAC reset opens, then the DAC input switches close (rejoin) |
+| 50 | rise | input short closes (hold), which ends the window |
+| 55 | fall | top-plate switches open (the sampling instant), then the DAC input switches open, then the integrator reset closes and the MSB trial is applied |
+| 60 to 130 | rise | eight comparisons, one a cycle |
+| 65 to 125 | fall | next trial applied after each decision |
+| 135 | fall | code[7:0] and valid, DAC reset (35 ns of the next period) |
+
+The order within the 0, 40 and 55 ns edges is set in zardi_drv by interlocks between the
+gate lines. Each switch waits until the gate line of the switch before it has crossed
+mid-supply, so no skew of the logic edges can reverse the order. The comparator is
+clocked only while the top plates are open.
+
+While rst_n is low, the integrator and the DAC are held in reset, the inputs are shorted
+and valid is low. After rst_n rises the counter starts at the reset phase (55 ns), and
+the first valid comes from the first complete window.
+
 ## Results
 
 <!-- results table: written by doc/results_table.py -->
