@@ -23,6 +23,9 @@ METALS = {
     "topmetal2": ((134, 0), [(5.0, 50.0, 5.0)]),
 }
 
+LABEL_METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
+LABEL_DATATYPES = (0, 2, 25)
+
 LUB_MAX_UM = 20.0
 MARGIN_WINDOW_UM = 1.0
 DISK_POINTS = 256
@@ -149,10 +152,52 @@ def spacing(layout, top):
     return metal_found, figures
 
 
+# PORT LABELS
+# A port counts as labelled when a text of its name sits on a drawn shape of the metal
+# that carries the text.
+
+def subckt_ports(path, top_name):
+    if not Path(path).is_file():
+        fail(f"no such file: {path}")
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == top_name:
+            ports = [word for word in words[2:] if "=" not in word]
+            if not ports:
+                fail(f"subcircuit {top_name} in {path} has no ports")
+            return ports
+    fail(f"no subcircuit {top_name} in {path}")
+
+
+def labelled_nets(layout, top):
+    nets = set()
+    for number, datatype in LABEL_METALS:
+        metal = flat(layout, top, (number, datatype))
+        if metal.is_empty():
+            continue
+        for text_type in LABEL_DATATYPES:
+            index = layout.find_layer(number, text_type)
+            if index is None:
+                continue
+            for shape in top.shapes(index).each(db.Shapes.STexts):
+                point = shape.text.trans.disp
+                spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+                if not metal.interacting(spot).is_empty():
+                    nets.add(shape.text.string)
+    return nets
+
+
 def main():
     parser = argparse.ArgumentParser(description="LU.b and wide-line spacing on a drawn SG13G2 layout")
     parser.add_argument("gds")
     parser.add_argument("--top", default="zardi_core")
+    parser.add_argument("--netlist", help="netlist whose subcircuit gives the ports to find labelled")
     args = parser.parse_args()
 
     layout, top = load(args.gds, args.top)
@@ -163,6 +208,13 @@ def main():
         fail(f"{args.top} holds no N+ area and no metal, so there is nothing to measure")
 
     figures.update(spacing_figures)
+    if args.netlist:
+        ports = subckt_ports(args.netlist, args.top)
+        missing = [port for port in ports if port not in labelled_nets(layout, top)]
+        figures["ports"] = len(ports)
+        figures["unlabelled_ports"] = len(missing)
+        for port in missing:
+            print(f"rules.py: port {port} has no label on metal", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {round(value, 3) if isinstance(value, float) else value}")
 

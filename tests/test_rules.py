@@ -191,6 +191,61 @@ def test_worst_of_two_violations(tmp_path, order):
     assert result["spacing_margin_um"] == pytest.approx(-0.04, abs=1e-6)
 
 
+# PORT LABELS
+
+def labelled(path, labels, shapes):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("zardi_core")
+    for layer, (x1, y1, x2, y2) in shapes:
+        cell.shapes(layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
+    for (number, datatype), name, x, y in labels:
+        cell.shapes(layout.layer(number, datatype)).insert(db.DText(name, x, y))
+    layout.write(str(path))
+    return path
+
+
+def netlist(path, text):
+    path.write_text(text)
+    return path
+
+
+PORTS = ".subckt zardi_core inp inn\n+ outp vss w=1u\n.ends zardi_core\n"
+WIRES = [(METAL["metal1"], (0, 0, 5, 1)), (METAL["metal2"], (0, 3, 5, 4))] + nplus(10, 0) + tie(14, -1, 1, 4)
+
+
+@pytest.mark.parametrize("labels, unlabelled", [
+    ([((8, 25), "inp", 1, 0.5), ((8, 25), "inn", 2, 0.5), ((10, 25), "outp", 1, 3.5),
+      ((10, 25), "vss", 2, 3.5)], 0),
+    ([((8, 25), "inp", 1, 0.5), ((10, 25), "outp", 1, 3.5), ((10, 25), "vss", 2, 3.5)], 1),
+    ([((8, 25), "inp", 1, 0.5), ((8, 25), "inn", 1, 3.5), ((10, 25), "outp", 1, 3.5),
+      ((10, 25), "vss", 2, 3.5)], 1),
+    ([((8, 25), "inp", 1, 0.5), ((8, 25), "inn", 2, 0.5), ((10, 25), "outp", 1, 3.5),
+      ((31, 25), "vss", 2, 3.5)], 1),
+])
+def test_port_labels(tmp_path, labels, unlabelled):
+    # The third case puts inn's text on Metal1 over the Metal2 line, the fourth vss's on NWell.
+    gds = labelled(tmp_path / "ports.gds", labels, WIRES)
+    result = run(gds, "--netlist", str(netlist(tmp_path / "core.spice", PORTS)))
+    assert result.returncode == 0, result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(values["ports"]) == 4
+    assert float(values["unlabelled_ports"]) == unlabelled
+
+
+@pytest.mark.parametrize("text", ["", ".subckt other a b\n.ends\n", ".subckt zardi_core\n.ends\n"])
+def test_netlist_without_the_ports_fails(tmp_path, text):
+    gds = labelled(tmp_path / "ports.gds", [((8, 25), "inp", 1, 0.5)], WIRES)
+    result = run(gds, "--netlist", str(netlist(tmp_path / "core.spice", text)))
+    assert result.returncode != 0 and result.stderr
+
+
+def test_missing_netlist_fails(tmp_path):
+    gds = labelled(tmp_path / "ports.gds", [((8, 25), "inp", 1, 0.5)], WIRES)
+    result = run(gds, "--netlist", str(tmp_path / "absent.spice"))
+    assert result.returncode != 0 and "no such file" in result.stderr
+
+
 # INPUTS THAT CANNOT BE MEASURED
 
 def test_missing_file(tmp_path):
