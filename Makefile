@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout-png test pytest signoff channel-range channel-phase channel-skew channel-edge clean
+.PHONY: all rtl layout layout-png test pytest signoff channel-range channel-phase channel-skew channel-edge crossings clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/zardi.toml channel --corner tt --samples 0
@@ -52,6 +52,19 @@ channel-skew: rtl
 
 channel-edge: rtl
 	$(SIGNOFF) sim benches/records.toml channel_edge --corner ss_cold --samples 0
+
+# Each block's shortest bench at the crossings and the three corners, one bench at a time.
+CROSSING_BENCHES := droop gm_ac cmfb_loop boost_loop startup startup_stuck gm_lin comp drv dac
+crossings: rtl layout
+	mkdir -p build/crossings
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --samples 0 > build/crossings/$$bench.log 2>&1 || status=1; \
+	  grep '^row' build/crossings/$$bench.log || true; \
+	done; \
+	for corner in ss_cold_bcs tt_cold_bcs; do \
+	  $(SIGNOFF) sim benches/crossings.toml channel --corner $$corner --samples 0 > build/crossings/channel_$$corner.log 2>&1 || status=1; \
+	  grep '^row' build/crossings/channel_$$corner.log || true; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -116,7 +116,7 @@ rb0 l_b0 b0 1k
 * which makes this run half as long again. The bridges carry only clean logic edges, so
 * the usual analog value of 7 is kept. reltol is relaxed to 1e-3 to keep one run within
 * six minutes. Against 1e-4 no code moved and no held voltage moved by 0.12 LSB or more.
-.options xtrtol=7 reltol=1e-3
+.options xtrtol=7
 
 .control
 set num_threads=1
@@ -185,6 +185,10 @@ while period <= periods
   meas tran t_smp_n when v(xafe.g_smp)=$&vh rise=1 td=$&t0
   meas tran t_smp_p when v(xafe.gb_smp)=$&vh fall=1 td=$&t0
   let rstd_to_smp_ps = (min(t_smp_n, t_smp_p) - max(t_rstd_n, t_rstd_p)) * 1e12
+  let t_rejoin = min(t_smp_n, t_smp_p)
+  meas tran r_outp find v(outp) at=$&t_rejoin
+  meas tran r_outn find v(outn) at=$&t_rejoin
+  let rejoin_mv = (r_outp - r_outn) * 1e3
 
   * Top plates opening to input switches opening, then to integrator reset and MSB trial
   let t0 = start + 53n
@@ -214,7 +218,7 @@ while period <= periods
   let valid_ok = v_valid gt vh
 
   if period <= 10
-    echo "window $&period level $&level tsel $&tsel valid $&valid_ok code $&code held_mv $&held_mv edge_to_top_ps $&edge_to_top_ps rstd_to_smp_ps $&rstd_to_smp_ps top_to_smp_ps $&top_to_smp_ps smp_to_rsti_ps $&smp_to_rsti_ps smp_to_ref_ps $&smp_to_ref_ps rsti_to_hold_ps $&rsti_to_hold_ps" >> channel.txt
+    echo "window $&period level $&level tsel $&tsel valid $&valid_ok code $&code held_mv $&held_mv rejoin_mv $&rejoin_mv edge_to_top_ps $&edge_to_top_ps rstd_to_smp_ps $&rstd_to_smp_ps top_to_smp_ps $&top_to_smp_ps smp_to_rsti_ps $&smp_to_rsti_ps smp_to_ref_ps $&smp_to_ref_ps rsti_to_hold_ps $&rsti_to_hold_ps" >> channel.txt
   else
     echo "window $&period level $&level valid $&valid_ok code $&code held_mv $&held_mv" >> channel_range.txt
     if period eq 12

@@ -9,7 +9,7 @@ LEVELS = range(1, 9)
 TSEL_TARGET = 96
 SUPPLIES = ("vdd", "vrefp", "vrefn", "vcm")
 DELAYS = ("edge_to_top_ps", "rstd_to_smp_ps", "top_to_smp_ps", "smp_to_rsti_ps", "smp_to_ref_ps", "rsti_to_hold_ps")
-WINDOW_KEYS = ("level", "tsel", "valid", "code", "held_mv") + DELAYS
+WINDOW_KEYS = ("level", "tsel", "valid", "code", "held_mv", "rejoin_mv") + DELAYS
 
 
 class ChannelDataError(Exception):
@@ -122,6 +122,9 @@ def figures(supply, windows):
         out.append((f"code_lvl{level}", sweep[level]["code"]))
     for level in LEVELS:
         out.append((f"held_lvl{level}_mv", sweep[level]["held_mv"]))
+
+    # OUTPUT BEFORE THE DAC REJOINS
+    out.append(("rejoin_peak_mv", sweep[last]["rejoin_mv"]))
 
     # NON-OVERLAP
     for delay in DELAYS:

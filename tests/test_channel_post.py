@@ -55,6 +55,7 @@ def test_known_answer():
     assert result["code_lvl5"] == 122
     assert result["held_lvl5_mv"] == pytest.approx(188.28125)
     assert result["held_lvl8_mv"] == pytest.approx(300.0)
+    assert result["rejoin_peak_mv"] == pytest.approx(390.4)
     assert result["delay_edge_to_top_ps"] == pytest.approx(421)
     assert result["delay_rstd_to_smp_ps"] == pytest.approx(117)
     assert result["delay_top_to_smp_ps"] == pytest.approx(330)
@@ -95,6 +96,13 @@ def test_sinking_reference_counts_zero(vrefn_ua, vcm_ua):
     text = known_text().replace("vrefn 0.4 -5.0 vcm 0.6 2.5", f"vrefn 0.4 {vrefn_ua} vcm 0.6 {vcm_ua}")
     expected = 1.2 * 150 + 0.8 * 10 + 0.4 * max(vrefn_ua, 0) + 0.6 * max(vcm_ua, 0)
     assert run(text)["power_uw"] == pytest.approx(expected)
+
+
+def test_rejoin_peak_is_the_full_scale_window():
+    # Window 3 holds level 8. A larger value in another window is not the 8/8 figure.
+    text = replace_field(known_text(), 3, "rejoin_mv", 410.0)
+    text = replace_field(text, 7, "rejoin_mv", 450.0)
+    assert run(text)["rejoin_peak_mv"] == pytest.approx(410.0)
 
 
 def test_tsel_code_off_by_one_lsb():
@@ -180,6 +188,7 @@ def test_missing_supply_fails(tmp_path, capsys):
     ("level 4", "lvl 4"),
     ("top_to_smp_ps 350", "top_to_rsti_ps 350"),
     ("rsti_to_hold_ps 184", "rsti_to_hold_ps"),
+    ("rejoin_mv 195.4", "rejoin_mv"),
     ("vrefp 0.8 10.0", "vrefp 0.8"),
     ("window 2", "windw 2"),
 ])
