@@ -3,6 +3,14 @@ ZARDI Gm cell DC gain with the cascode gates held at fixed voltages
 .include "$ROOT/benches/supply_dc.inc"
 .include "$ROOT/benches/core_env.inc"
 
+* CORE BLOCKS
+* The core's own blocks are not cells of the configuration, so the deck reads them itself.
+.include "$ROOT/ip/zardi_gm_stack.spice"
+.include "$ROOT/ip/zardi_boostn.spice"
+.include "$ROOT/ip/zardi_boostp.spice"
+.include "$ROOT/ip/zardi_cmfb.spice"
+.include "$ROOT/ip/zardi_intcap.spice"
+
 * REFERENCE CORE AT VOD = 0
 * It sets the cascode gate voltages that the stack under test gets as fixed levels.
 xstackr inpr innr outpr outnr vcmfbr xa xb ya yb gna gnb gpa gpb ibias hold holdb vdd vdd vdd 0 zardi_gm_stack

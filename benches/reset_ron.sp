@@ -7,6 +7,7 @@ vlevel level 0 0.6
 vtestp level outp 0
 vtestn outn level -1m
 xcap outp outn rst rstb vdd 0 zardi_intcap
+.include "$ROOT/ip/zardi_intcap.spice"
 
 .control
 set num_threads=1

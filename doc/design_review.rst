@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by reading and hand arithmetic, and the faults
 below were shown with a failing case each. R1 to R12 come from the first review of the
-plan. S1 to S6 come from a second reading of the plan and the specification. The last
-column names the test or run that covers each fault, and says where that run is not made
-yet.
+plan. S1 to S6 come from a second reading of the plan and the specification. R13 to R16
+and the reopened R6 come from a review of the channel's netlists, records and waveforms,
+and D1 to D4 from a review of the plan's second stage. The last column names the test or
+run that covers each fault, and says where that run is not made yet. Records outside CI
+are in ``doc/records-*.md``.
 
 .. list-table::
    :header-rows: 1
@@ -45,31 +47,34 @@ yet.
      - Integrator reset turns on at 55 ns after the input switches open. Gate-delay
        non-overlap in zardi_drv wherever one switch opens and another closes on a node.
      - channel prints the delays between the gate crossings. The 30 ps skew runs at
-       ss_cold and ff_hot are not made yet.
+       ss_cold and ff_hot (``make channel-skew``, ``doc/records-timing.md``) keep every
+       code with top late, and with top early code_err moves by 0.17 and 0.12 LSB, over
+       the 0.1 LSB allowed, because the delayed reset release shortens a window that starts
+       in a pulse. That miss is listed in ``signoff/pending``.
    * - R5
      - With the bottom plates on the integrator until 55 ns the LSB resolves near 134 ns at
        ss_cold, after a 130 ns latch.
      - major
      - Half-cycle timing, code and valid at 135 ns, DAC reset 135 to 140 ns.
-     - sar_tb checks the edge order. The ss_cold channel run 0.3 LSB from a code edge is not
-       made yet.
+     - sar_tb checks the edge order. The ss_cold channel run 0.3 LSB from a code edge
+       (``make channel-edge``) is in ``doc/records-timing.md``.
    * - R6
      - v_held read at the clock edge is 1.15 LSB off after a 150 ps driver delay, because the
        output ramps 1 LSB in 130 ps during a pulse.
      - major
      - v_held is read when the top-plate gate crosses mid-supply, and the window ends in a
        pulse gap.
-     - channel (code_err_lsb). The half-period phase-shift run (``make channel-phase``)
-       was made at tt and moves code_err from 0.62 to 1.42 LSB, because the DAC's input
-       path lags the ramping output. It is not mended yet and stands on the pending list.
+     - channel (code_err_lsb) at every corner. Reopened below: at the other pulse phase the
+       DAC's input path lagged the ramp.
    * - R7
      - A 50 ns window held 23.3 or 26.7 ns of pulse, and a +30 % Gm/C spread then clipped the
        8/8 level above code 255.
      - major
      - The bench phases the pulses so every window holds exactly 25 ns. Gm/C spread budget
        of +30 %.
-     - channel (range_top, code_top at most 239) at every corner. The -20 C crossing run with
-       bcs capacitors is not made yet.
+     - channel (range_top, code_top at most 239) at every corner. The channel at ss and tt,
+       -20 C with bcs passives (``make crossings``, ``doc/records-crossings.md``) reads
+       code 227 at 8/8.
    * - R8
      - A 100 ohm reset gate leaves 1 to 2 LSB at release, and a transmission gate at vcm
        barely conducts at ss_cold and 1.08 V.
@@ -94,13 +99,13 @@ yet.
        rst_n holds integrator and DAC in reset, and the first valid comes from the first
        whole window.
      - startup at every corner and sar_reset in CI. The stuck-vcmfb run
-       (``benches/startup_stuck.sp``) was made once at tt outside CI and withholds cm_err_mv
-       as it must.
+       (``benches/startup_stuck.sp``, ``make crossings``) withholds cm_err_mv at the three
+       corners and the six crossings, as it must.
    * - R11
      - A 1.14 x 1.14 um MIM is under the 1.30 um2 of rule MIM.f.
      - minor
      - 1.15 x 1.15 um unit.
-     - The DRC run of the drawn core, which is not drawn yet.
+     - signoff's DRC of the drawn core (``signoff/zardi_core.toml``).
    * - R12
      - 1 % Gm linearity needs about 140 uW in the Gm branch, and 11 channel runs fit 30
        minutes only below about 8 minutes each.
@@ -151,3 +156,72 @@ yet.
      - zardi_dac alone decodes tsel and zardi_sar has no tsel. The channel adds one
        conversion with tsel high and atp - atn = 150 mV, which must read code 96.
      - channel (project row test_path, tsel_err_lsb at most 1).
+   * - R6 (again)
+     - With the pulse train moved by half a pulse period, every window ends in a pulse and
+       code_err was 1.42 LSB at tt, because the DAC's input path (about 0.45 ns) lags a ramp
+       of 1 LSB per 130 ps.
+     - major
+     - The Gm cell's inputs are shorted at 50 ns and the top plates open at 55 ns, so the
+       output is still when it is sampled (D3). zardi_drv chains the gate lines of the
+       55 ns edge, and the comparator is clocked only while the top plates are open.
+     - function_phase (channel_phase, code_err_lsb at most 1) at every corner, and sar_tb
+       for the new order.
+   * - R13
+     - 30 mV of full scale held 236 mV at code 151 at tt against 300 mV at code 192, because
+       each output carried about 3.7 pF.
+     - major
+     - Smaller reset gate (40/80 um, since the inputs are shorted through the reset), a
+       narrower DAC input path and C_int units of 15.9 um, sized on the extracted core.
+     - full_scale (code of 8/8 at tt from 182 to 202) and rejoin_peak (at most 400 mV) at
+       every corner in CI.
+   * - R14
+     - The startup bench left out the 2 pF of vcmo decoupling, and with it the first
+       window at ss_cold ended with vcmo at 0.40 V and both outputs at 0.11 V.
+     - major
+     - The startup bench carries the bias, the DAC and the analog top's wiring. The vcmo
+       divider is 25 kohm with its decoupling in zardi_bias, and rst_n must stay low for
+       1.1 us after the supply is up (README timing).
+     - startup, startup_aux and startup_branch at every corner in CI; startup_stuck at
+       every corner and crossing (``make crossings``). At the bcs and wcs crossings the
+       output CM error reaches 38 mV, which is listed in ``signoff/pending``.
+   * - R15
+     - Five mismatch samples gave 1/8 codes from 8 to 30, about 8 LSB sigma of held offset,
+       and the test path read up to 4.5 LSB off.
+     - major
+     - The held_offset bench splits the offset by block. Input pair 140 um2 a device,
+       PMOS sources at L = 1.2 um, charge dummies on the input short.
+     - held_offset (30 samples, 3 sigma at most 15 LSB) and converter_offset (30 samples,
+       3 sigma at most 8 LSB) in CI. held_offset stays listed with its attempts.
+   * - R16
+     - The input devices sat at their saturation edge (vds - vdsat from -12 to +29 mV).
+     - minor
+     - vicm's replica is scaled to the 0.7 um input device, which now sits 9 to 72 mV
+       inside saturation over the corners (38 mV at tt).
+     - The operating-point table of the Gm stack in ``doc/records-core.md``
+       (``benches/gm_op.sp``, schematic).
+   * - D1
+     - The startup guard and gm_lin read device currents inside the core, which an extracted
+       netlist renumbers, so both runs would be void once the core is drawn.
+     - critical
+     - Each Gm branch has its own supply pin (vdd_a, vdd_b), joined in zardi_afe, and gm_lin
+       reads the output currents with the outputs held.
+     - startup and gm_lin on the extracted core at every corner in CI.
+   * - D2
+     - With C_before / C_total near 0.70, the 8/8 peak before the rejoin reaches 400 mV at
+       +17 % Gm/C, while the plan allowed +30 %.
+     - major
+     - One Gm/C spread budget of +17 % and -10 % from tt over corners and crossings.
+     - rejoin_peak and range_top at every corner in CI, and the channel at every crossing
+       (``doc/records-crossings.md``).
+   * - D3
+     - Sizing the DAC input path cannot close the pulse phase without undoing the
+       full-scale fix.
+     - major
+     - The Gm current stops at 50 ns and the top plate opens at 55 ns.
+     - function_phase at every corner in CI.
+   * - D4
+     - The input pair alone gave 17 LSB of held offset at 3 sigma at 38.5 um2 a device.
+     - major
+     - 140 um2 a device, with the PMOS sources and the aux amplifiers budgeted, and the
+       loops checked again.
+     - held_offset, boost_pm and cmfb_pm at every corner in CI.

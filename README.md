@@ -54,6 +54,11 @@ While rst_n is low, the integrator and the DAC are held in reset, the inputs are
 and valid is low. After rst_n rises the counter starts at the reset phase (55 ns), and
 the first valid comes from the first complete window.
 
+At power-up rst_n must stay low for at least 1.1 us after vdd and ibias have reached
+their final values, so that vcmo and its 2 pF of decoupling have settled before the
+first window. The startup bench releases the reset at exactly that time after a 1 us
+ramp.
+
 ## Results
 
 <!-- results table: written by doc/results_table.py -->

@@ -1,30 +1,30 @@
 # ZARDI design notes
 
-Every block of the channel is a hand-written schematic with estimated wiring, and the
-whole channel converts on transistors with the SAR control running in Icarus. These notes
-keep the records that the design review asks for and the failures met while bringing each
-block up, each with its cause and fix. Every figure below comes from the schematic. The
-full tables, with the command that made each one, are in `records-core.md`,
-`records-dac.md` and `records-logic.md`.
+Every block of the channel is a hand-written schematic, and the core (Gm cell, aux
+amplifiers, CMFB, C_int and reset gate) is drawn and extracted. The whole channel
+converts on transistors with the SAR control running in Icarus, with the extracted core in
+every bench that uses it. These notes keep the records that the design review asks for and
+the failures met while bringing each block up, each with its cause and fix. Each section
+says whether its figures come from the schematic or the extracted core. The full tables,
+with the command that made each one, are in `records-core.md`, `records-dac.md`,
+`records-logic.md`, `records-timing.md` and `records-crossings.md`.
 
 ## Records
 
 ### Regulated against fixed cascodes
 
 The gm_ac bench was run with the boost loops, and `gm_ac_fixed` with the cascode gates of
-a second Gm stack held at the voltages that the boost amplifiers give at vod = 0.
-
-    signoff sim signoff/zardi.toml gm_ac --corner CORNER
-    signoff sim signoff/zardi.toml gm_ac_fixed --corner CORNER
+a second Gm stack held at the voltages that the boost amplifiers give at vod = 0
+(`doc/records-core.md`, gm_ac on the extracted core and gm_ac_fixed on the schematic).
 
 | Corner | gain_db, boosted | gain_db, fixed gates |
 |---|---|---|
-| tt | 74.9 | 46.2 |
-| ss_cold | 75.5 | 45.9 |
-| ff_hot | 71.3 | 45.6 |
+| tt | 78.5 | 49.5 |
+| ss_cold | 79.8 | 50.3 |
+| ff_hot | 74.8 | 48.4 |
 
-The boost loops give about 29 dB. With fixed gates the cell would miss the 55 dB row at
-every corner.
+The boost loops give about 27 to 30 dB. With fixed gates the cell would miss the 55 dB
+row at every corner.
 
 ### Over-range and zero input
 
@@ -44,50 +44,34 @@ code 0 at every corner.
 
 ### Channel run time
 
-One channel run (1.15 us of the whole channel with the SAR in Icarus) takes 187 to 240 s
-of ngspice analysis time at any corner or mismatch sample with two runs sharing the
-machine, inside the 6-minute budget. The deck sets reltol to 1e-3. On the same sweep the
-configured 1e-4 gave equal codes in every window and held voltages within 0.18 mV, but took
-364 s for 100 ns less simulated time. The whole `signoff run` of `signoff/zardi.toml`
-(every bench at three corners and five mismatch samples of the channel) took 5 min 54 s of
-wall time on 8 cores.
+One channel run (1.15 us of the whole channel with the SAR in Icarus, extracted core)
+takes about 8.5 minutes of CPU time at tt with the configured reltol of 1e-4
+(`signoff sim signoff/zardi.toml channel --corner tt --samples 0`, 504 s of analysis). An
+earlier deck set reltol to 1e-3 for half the time, but on the extracted core it stopped
+with a time-step failure (see the last section). The CI time of the whole run is in
+`ci-time.md`.
 
 ### Pulse phase
 
-`make channel-phase` runs the sweep at tt with the pulse train moved by half a pulse
-period, so that each window starts in a gap and ends in the middle of a pulse, with the
-same 25 ns of pulse.
-
-| Phase | code_err_lsb | inl_lsb | Code of 8/8 | Held at 8/8 (mV) |
-|---|---|---|---|---|
-| window ends in a gap (the channel bench) | 0.62 | 0.00 | 151 | 235.8 |
-| window ends in a pulse | 1.42 | 0.57 | 147 | 232.1 |
-
-The held voltage is read when the top-plate gate crosses mid-supply, but the DAC's input
-path has a time constant of about 0.45 ns, so during a pulse its bottom plates lag the
-ramping output by about 2 LSB at full scale. The channel bench ends every window in a gap,
-where the lag has settled, so the function row holds. The fault of R6 is therefore shown
-and not mended, and it stands on the pending list. A faster input path costs integrating
-capacitance, which the next point already lacks.
+The pulse phase is closed in the timing (R6, D3). The Gm cell's inputs are shorted at
+50 ns and the top plates open at 55 ns, so the output is still when the DAC samples it.
+channel_phase runs the sweep with the pulse train moved by half a pulse period in CI at
+every corner, and its code_err is 0.53 to 0.72 LSB against 0.73 to 0.91 LSB in phase
+(`doc/records-timing.md`, extracted core). Before the change, a window that ended in a
+pulse read 1.42 LSB off at tt on the schematic.
 
 ### Open points
 
-- gm1/C_total is about 0.16 per ns at tt against 0.2, so full scale (30 mV) holds 236 mV
-  at code 151 in place of 300 mV at code 192 (`signoff run signoff/zardi.toml`, channel at
-  tt). The DAC's input path and the core's own devices load each output with about 3.7 pF
-  against the 2.9 pF of the plan. Even with no switch at all the array holds only 291 mV
-  (droop bench at tt, see the DAC notes), so the fix lies in the core (a smaller C_int,
-  within the peak-before-rejoin limit, or a larger gm1 within the power row).
-- gm1 falls 1.18 % at 60 mV peak at ss_cold against the 1 % budget (`signoff sim
-  signoff/zardi.toml gm_lin --corner ss_cold`).
-- The five mismatch samples at tt show a converter offset of up to 4.5 LSB in code_err
-  (`signoff sim signoff/zardi.toml channel --corner tt`, blocks of commit 9c4c960; the
-  test pin's error follows it), so it lies in the DAC and the comparator. No locked row
-  bounds code_err under mismatch, and inl_mismatch holds at 0.71 LSB.
-- code_err_lsb at ss_cold is 0.92 against the limit of 1, and power at tt is 311 uW of 350
-  (both from `signoff run signoff/zardi.toml`). The Gm cell takes about 180 uW against 140
-  budgeted, and the comparator and drivers 44 uW against 40 (block benches at tt, see the
-  records).
+- The converter reads about half an LSB high at every corner, so code_err of the sweep
+  is 0.73 to 0.91 LSB at the three corners against the limit of 1, and it reaches 1.28
+  LSB at ss, -20 C with bcs passives (`doc/records-crossings.md`). The DAC bench reads
+  dac_err_lsb of 0.52 to 1.01 at the corners and crossings. At ss_cold_bcs the channel's
+  largest errors fall on codes 113 and 85, which have bit 6 set and bit 7 clear.
+- gm1 falls 1.05 % at 60 mV peak at ss_cold against the 1 % budget (gm_lin, extracted
+  core), and up to 1.31 % at the crossings.
+- The held offset is 17.7 LSB at 3 sigma against 15 (see the held-offset note below).
+- The output CM error at the end of the first window reaches 38 mV at the crossings with
+  bcs passives (see the note on the passive crossings below).
 
 ## Core and bias
 
@@ -102,14 +86,18 @@ zardi_dac in its joined state and feeds the input through the squarer model (2 k
 
 | Quantity | Value |
 |---|---|
-| Gm tail current, each side | 75 uA (15 fingers of the 8 um bias diode finger) |
-| Input device | 110/0.35 um, weak inversion, degenerated by rppd 1 x 6 um between the split tails |
-| gm1 (small signal) | 661 uS |
-| gm1 drop at 60 mV | 0.92 % |
-| Integrating capacitance, each side | about 3.7 pF (2.3 pF MIM, the rest is the DAC, its switches and the core's own devices) |
-| Boost amplifiers | 4 uA tails, N side PMOS-input, P side NMOS-input folded |
-| CMFB | four 5 uA tails, cascoded on vicm, 70 kohm degeneration |
-| Supply current of bias and core | 210 uA (252 uW) |
+| Gm tail current, each side | 75 uA |
+| Input device | 8 x 50/0.7 um a side (140 um2), degenerated by rppd between the split tails |
+| gm1 (small signal) | about 670 uS |
+| gm1 drop at 60 mV | 0.92 % (gm_lin, extracted core) |
+| C_int, each side | 4 x 15.9 x 15.9 um cap_cmim, about 1.6 pF; the rest of the output capacitance is the DAC, its switches, the core's devices and wiring |
+| Boost amplifiers | 4 uA tails, N side PMOS-input with a 384 fF output capacitor, P side NMOS-input folded |
+| CMFB | four 5 uA tails, cascoded on vicm, 210 kohm degeneration, loads at 1/7.27 of a PMOS source |
+| Supply current of bias and core | 211 uA (gm_op, schematic) |
+
+The first-stage notes below describe the design as it was then (input devices of
+110/0.35 um, 70 kohm CMFB degeneration, 160/320 um reset gate). The second stage changed
+each of these, as the last section says.
 
 ### Failures met and their fixes
 
@@ -148,18 +136,15 @@ zardi_dac in its joined state and feeds the input through the squarer model (2 k
   At 0.12 V of vds the input device's gds is high, so a 5 mV move at xa changed its current
   by 1 %. Doubling the current of every boost amplifier brought droop to -0.4 to +0.2 %.
 
-### Open points
+### Points closed in the second stage
 
-- The DAC's input-select and sampling switches first added about 1.4 pF a side to the
-  0.57 pF of its array, so gm1/C_total was 0.15 per ns and 30 mV of input held about
-  210 mV. After the DAC's input path was narrowed it holds 236 mV (see the DAC notes and
-  the open points above). Raising gm1 instead would cost linearity or power.
-- The swing at ff_hot, 1.08 V is 435 mV, with both cascodes about 80 mV into triode at the
-  window edges (see the records). Weaker followers for vicm and vrn moved 30 mV from the
-  tails, which kept about 55 mV more than they needed, to the N cascodes.
-- The input device runs at its saturation edge (vds - vdsat from -12 to +29 mV). The
-  regulated cascode hides it in the gain, and it is the main path of the ramp-tracking
-  droop.
+- The DAC's input path and the core's devices had brought full scale down to 236 mV at
+  code 151. With the smaller reset gate and C_int of 15.9 um units, the extracted core
+  holds 294 mV at code 188 at tt.
+- The swing at ff_hot, 1.08 V is 425 mV with bcs passives (records-crossings.md), with
+  the falling-side cascode about 100 mV into triode at the window edges.
+- The input device sat at its saturation edge. It now has 9 to 73 mV of margin
+  (records-core.md).
 
 ## DAC, comparator and switch drivers
 
@@ -320,3 +305,133 @@ failures met while bringing the bench up, each with its cause and fix.
   one Icarus time step only, which was 1 ps.
 - Fix: the clock's first rising edge is now at 10 ns, and zardi_sar's time precision is
   10 ps. A 30 ns run and the full channel run show no such message.
+
+## Full scale, offsets, start-up and the drawn core
+
+The second stage shorted the Gm cell's inputs outside the window, moved the sampling
+instant to 55 ns, enlarged the input pair and the PMOS sources for offset, and drew the
+core. Every figure here comes from a run on the extracted core unless it says
+schematic. These are the failures met on the way, each with its cause and fix.
+
+### N boost loop bent the start of the droop line
+
+- Symptom: with the input short and the larger input pair, droop at tt rose to 1.6 %
+  (droop bench, schematic).
+- Cause: the N boost loop answered the start of the output ramp with an overshoot of a few
+  millivolts on the cascode source, inside the first 5 ns to which the droop line is
+  fitted. The line's slope came out high and the end of the window read low.
+- Fix: the compensation capacitor of zardi_boostn went from 96 fF to 384 fF (16 x 16 um
+  cap_cmim). The loop settles without overshoot, droop is 0.64 % on the schematic at tt,
+  and boost_pm stays above 56 degrees at every corner.
+
+### CMFB phase margin with four times the source gate area
+
+- Symptom: cmfb_pm fell to 46 degrees at ff_hot after the PMOS sources grew four times in
+  gate area for offset.
+- Cause: the source gates hang on the CMFB output, so the CMFB's second pole moved down
+  towards its unity-gain frequency.
+- Fix: the CMFB pair's degeneration went from 70 kohm to 210 kohm (rppd 0.5 x 400 um),
+  which lowers the loop gain and its crossover. cmfb_pm is 59 degrees or more at every
+  corner.
+
+### CM offset after the slower CMFB
+
+- Symptom: with the degenerated CMFB, the output common mode settled about 8 mV from vcmo
+  at tt (gm_ac, cm_offset_mv).
+- Cause: the CMFB's lower gain no longer swamps the ratio error of its mirror into the
+  PMOS sources.
+- Fix: the CMFB diode and dump loads were trimmed to 1/7.27 of a source (16.5 um), which
+  gives zero offset at tt.
+
+### Start-up of vcmo with the analog top's decoupling (R14)
+
+- Symptom: with the 2 pF vcmo decoupling of zardi_afe on the startup bench, the first
+  window at ss_cold ended with vcmo at 0.40 V (0.57 V settled) and both outputs at 0.11 V.
+- Cause: the 85 kohm vcmo divider charged 2 pF with a time constant of 170 ns, and the
+  reset was released 100 ns after the supply ramp.
+- Fix: the divider is 25 kohm (rppd, l = 96 um) with an 8 uA sink and an 8 uA source, and
+  the decoupling moved into zardi_bias beside it. The bench releases the reset at 2.1 us,
+  1.1 us after the 1 us supply ramp, and the README's timing gives this as the time that
+  rst_n must be held low after the supply is up. The startup rows hold at every corner.
+
+### Hold switch charge on the inputs
+
+- Symptom: the input short added about +9 mV to the output common mode at the start of
+  each window and a differential step set by the 2 kohm source mismatch.
+- Cause: the 20 um short releases its channel charge onto the inputs as it opens.
+- Fix: half-size dummies (10 um, source and drain joined) on each input, driven by the
+  inverse gate line gb_hold one gate ahead of g_hold.
+
+### Full scale with the extracted core (R13)
+
+- Symptom: the channel at tt held 274.7 mV at code 176 for 30 mV peaks, against 300 mV at
+  code 192 (channel, extracted core, C_int 4 x 17 um).
+- Cause: the extracted wiring adds capacitance on each output that the schematic's
+  estimates left out.
+- Fix: the C_int units went from 17 um to 15.9 um, which gives code 188 at tt with
+  320 mV before the rejoin.
+
+### Channel time step on the extracted core
+
+- Symptom: the channel at tt stopped with "timestep too small" at 320 ns, during a
+  comparison, once the core was extracted.
+- Cause: the deck had set reltol to 1e-3 to save run time.
+- Fix: the deck keeps the configured reltol of 1e-4. One channel run now takes about
+  8.5 minutes of CPU time at tt.
+
+### Layout rule command and the netlist
+
+- Symptom: signoff refused the figures of the layout rule command, because the command
+  never read the netlist of the cell that it measures.
+- Fix: rules.py also reads the extracted subcircuit and counts its ports that have no
+  text on a metal shape in the top cell, which the drawn core must have anyway. Row
+  port_labels holds that count at zero.
+
+### Held offset (R15, D4)
+
+The held_offset bench integrates zero input for one window and reads the held
+differential output, over 30 fixed-seed mismatch samples at tt. It runs in CI, and the
+row asks for 3 sigma within 15 LSB either way. Splitting the samples by block (mismatch
+left on one group of devices at a time) gave, on the extracted core before the last
+attempt, sigmas of 2.0 LSB for the input pair, 2.3 for the tails, 1.4 for the PMOS
+sources, 0.02 for the input short and 2.8 for the rest of the core (aux amplifiers and
+CMFB). The extracted netlist splits every finger into its own device, which changes the
+width and length statistics, so the same samples read 13.7 LSB at 3 sigma on the
+schematic and 18.4 LSB extracted.
+
+| Attempt | Change | 3 sigma (LSB) | Kept |
+|---|---|---|---|
+| 1 | input pair 140 um2 a device, PMOS sources four times the area | 20.3 (schematic) | yes |
+| 2 | PMOS sources at L = 1.2 um, 38 mV more input headroom, N boost pair four times the area | 19.9 (schematic) | all but the boost pair, which gave -2.4 % droop |
+| 3 | N boost currents doubled | - | no, the N boost loop fell to 38 degrees |
+| 4 | charge dummies on the input short | 13.7 (schematic), 18.4 (extracted) | yes |
+| - | C_int units 15.9 um for full scale | 17.7 (extracted, mean -1.8, sigma 5.3) | yes |
+
+The last line is `signoff sim signoff/zardi.toml held_offset --corner tt` on the commit
+that adds this note. The remaining spread comes about equally from the tails, the input
+pair and the aux amplifiers, so each would need about twice its area again, and the aux
+amplifiers' area costs droop and loop margin, as attempts 2 and 3 showed. The row stays
+listed in `signoff/pending` with its best figure.
+
+### Output CM offset at the passive crossings
+
+- Symptom: at the crossings with bcs or wcs passives, the output common mode settles up
+  to 47 mV from vcmo (gm_ac, cm_offset_mv at ff_hot_wcs), and the startup bench's
+  cm_err reaches 38 mV at ss_cold_bcs and tt_cold_bcs and 25 mV at ff_hot_wcs against 20
+  (`make crossings`). The three corners of the specification keep 12 mV or less.
+- Cause: the vcmo divider draws about 7 uA from the 8 uA sources of the vrp and vrn
+  followers, so each follower runs on about 1 uA. The divider current follows the rppd
+  corner, and vrp moves by 44 mV between typical and bcs resistors. The PMOS sources'
+  current then moves against the CMFB mirror, and the degenerated CMFB turns that into
+  output CM offset.
+- Attempt 1: followers on 4 uA of their own (11 uA sources) and four times wider. The
+  crossings' worst cm_err fell to 22 mV, but vrp rose by 47 mV at tt, eating the PMOS
+  sources' margin. Widened further (272 um and 132 um) to put vrp back at tt, the
+  followers ran in weak inversion and vrp moved by +107 mV at ss_cold and -58 mV at ff_hot
+  against the original bias (bias operating point alone).
+- Attempt 2: the divider on its own copies of the followers, and vrp and vrn on 1 uA
+  followers. vrp no longer moved with the resistors, but it stood 77 mV higher at tt and
+  195 mV higher at ss_cold than with the original bias (bias operating point alone).
+- Both were reverted. The bias needs vrp set by a replica that does not share its
+  follower with the divider, sized again over the corners with the gm_op table, and this
+  stays listed in `signoff/pending`.
