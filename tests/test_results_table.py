@@ -64,3 +64,56 @@ def test_wrong_header_fails(tmp_path):
     bad.write_text("| Name | Value |\n|---|---|\n| a | 1 |\n")
     with pytest.raises(ValueError):
         results_table.main([str(bad), "--run", "x", "--readme", str(readme(tmp_path))])
+
+
+# ROWS ON THE EXTRACTED CORE
+
+def project(tmp_path, layout=True):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "body.inc").write_text("xafe a b c zardi_afe\n")
+    (tmp_path / "benches" / "onchannel.sp").write_text('title\n.include "$ROOT/benches/body.inc"\n.end\n')
+    (tmp_path / "benches" / "oncomp.sp").write_text("title\n* not zardi_core\nxcomp a b zardi_comp\n.end\n")
+    (tmp_path / "signoff" / "top.limits.toml").write_text(
+        '[[spec]]\nname = "function"\nfigure = "channel.err"\nmax = 1\nabout = "Channel row (transistors)"\n')
+    cell = '[[cell]]\nname = "zardi_core"\n' + ('layout = "build/core.gds"\n' if layout else "")
+    (tmp_path / "signoff" / "top.toml").write_text(
+        'include = "signoff/top.limits.toml"\n' + cell +
+        '[[bench]]\nname = "channel"\ndeck = "benches/onchannel.sp"\n'
+        '[[bench]]\nname = "comp"\ndeck = "benches/oncomp.sp"\n'
+        '[[spec]]\nname = "offset"\nfigure = "comp.offset"\nmax = 1\nabout = "Comparator row (transistors)"\n')
+    return tmp_path / "signoff" / "top.toml"
+
+
+@pytest.mark.parametrize("layout", [True, False])
+def test_rows_through_the_core_are_extracted(tmp_path, layout):
+    rows = results_table.extracted_rows(project(tmp_path, layout))
+    assert rows == ({"Channel row (transistors)"} if layout else set())
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_source_of_each_row(order):
+    extracted = {"Channel row (transistors)"}
+    rows = [{"Row": "Channel row (transistors)", "Status": "met on the schematic"},
+            {"Row": "Comparator row (transistors)", "Status": "met on the schematic"}][::order]
+    sources = {row["Row"]: results_table.source(row, extracted) for row in rows}
+    assert sources == {"Channel row (transistors)": "extracted core",
+                       "Comparator row (transistors)": "schematic"}
+
+
+def test_missing_deck_fails(tmp_path):
+    config = project(tmp_path)
+    (tmp_path / "benches" / "oncomp.sp").unlink()
+    with pytest.raises(ValueError):
+        results_table.extracted_rows(config)
+
+
+def test_garbled_config_fails(tmp_path):
+    config = project(tmp_path)
+    config.write_text("[[bench]\nname = ")
+    with pytest.raises(ValueError):
+        results_table.extracted_rows(config)
+    path = readme(tmp_path)
+    with pytest.raises(SystemExit):
+        results_table.main([str(CASES / "results_table.md"), "--run", "run", "--readme", str(path),
+                            "--config", str(config)])
