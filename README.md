@@ -99,12 +99,13 @@ Figures from `signoff run signoff/zardi.toml, 2026-12-25, all blocks as schemati
 
 <!-- end of results table -->
 
-Every row of the channel is met on the schematic. In the channel run of the table above
-(schematic, tt), full scale holds 236 mV at code 151 rather than the planned 300 mV at
-code 192, because the outputs carry more capacitance than the plan allowed. In
-`make channel-phase` (schematic, tt), a window that ends in the middle of a pulse reads
-1.42 LSB from its held voltage. These points, the rows not measured yet and the parts not built yet are in
-`signoff/pending` and `doc/design_notes.md`.
+The core (Gm cell, aux amplifiers, CMFB, C_int and reset gate) is drawn in
+`layout/zardi_core.py`, and every bench that uses it runs its extracted netlist, with the
+other blocks as schematics. `signoff/zardi_core.toml` signs off the drawn core alone: DRC,
+LVS, extraction, droop on the extracted core at every corner, the project's own LU.b and
+wide-line spacing measurement, and two planted faults. The rows not met, the design
+targets missed at the crossings and the parts not built yet are in `signoff/pending`, with
+the notes in `doc/design_notes.md`.
 
 ## Use
 
@@ -117,7 +118,10 @@ Two commands do the set-up and the work on a fresh machine with the tools below:
 | `make layout` | draws the core, `build/layout/zardi_core.gds`, from `layout/zardi_core.py` (`make test` builds it first) |
 | `make layout-png` | renders that layout to `doc/zardi_core_layout.png` |
 | `make channel-range` | a record outside CI: the sweep at the typical corner followed by windows at 1.5 and 2.5 times full scale and at zero, where the codes must clamp at 255 above the span and read 0 at zero, without wrapping |
-| `make channel-phase` | a record outside CI: the sweep at the typical corner with the pulse train moved by half a pulse period, so every window ends in the middle of a pulse |
+| `make channel-phase` | the sweep at the typical corner with the pulse train moved by half a pulse period, so every window ends in the middle of a pulse (CI runs it at every corner) |
+| `make channel-skew` | a record outside CI: the sweep at ss_cold and ff_hot with the top-plate control 30 ps late and 30 ps early against the other switch controls |
+| `make channel-edge` | a record outside CI: the sweep at ss_cold scaled so that one level holds 0.3 LSB above a code edge |
+| `make crossings` | a record outside CI: each block's shortest bench and the channel at the corners and at six crossings of the specification's ranges (`doc/records-crossings.md`) |
 
 `.ci/run` installs the Python packages in `requirements.txt` into `build/venv`, runs
 `make test` and prints `signoff/pending`, the list of rows not met yet and of parts not
@@ -138,5 +142,5 @@ on the pending list.
 | `benches/` | ngspice decks, their post scripts and the logic testbenches |
 | `layout/` | `zardi_core.py`, the klayout.db script of the drawn core, and `render.py` for its picture |
 | `signoff/` | `zardi.toml`, `zardi_core.toml` (the drawn core alone), the locked limits and `pending` |
-| `tests/` | pytest for the measurement scripts, with inputs in `tests/cases/` |
+| `tests/` | pytest for the measurement scripts, with inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | `design_review.rst`, `design_notes.md`, the records made outside CI (`records-*.md`), the results-table writer and the core's layout picture |
