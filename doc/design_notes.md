@@ -29,18 +29,16 @@ row at every corner.
 ### Over-range and zero input
 
 `make channel-range` runs the sweep at tt followed by windows at 1.5 and 2.5 x full scale
-and one at zero input.
+and one at zero input (extracted core).
 
 | Window | Held (mV) | Held (LSB) | Code |
 |---|---|---|---|
-| 1.5 x full scale | 349.8 | 223.9 | 224 |
-| 2.5 x full scale | 565.4 | 361.9 | 255 |
-| Zero, after the two above | 0.00 | 0.00 | 0 |
+| 1.5 x full scale | 440.2 | 281.7 | 255 |
+| 2.5 x full scale | 691.7 | 442.7 | 255 |
+| Zero, after the two above | -0.13 | -0.09 | 0 |
 
-Neither end wraps. Because Gm/C is low (below), 1.5 x full scale stays inside the 400 mV
-span and reads code 224 rather than 255, so the 2.5 x window was added to take the held
-voltage past 400 mV and show the clamp at 255. The zero window of the sweep itself reads
-code 0 at every corner.
+Neither end wraps: both over-range windows clamp at 255 and the zero window after them
+reads 0. The zero window of the sweep itself reads code 0 at every corner.
 
 ### Channel run time
 

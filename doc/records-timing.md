@@ -70,3 +70,6 @@ signoff sim benches/records.toml channel_edge --corner ss_cold --samples 0
 
 channel_edge scales the sweep so that the 5/8 level holds 0.3 LSB above the edge of code
 114 at ss_cold, where the LSB decision is the latest.
+
+The 5/8 window held 114.300 LSB and read code 114, so the last decisions at ss_cold were
+right 0.3 LSB from the edge. code_err_lsb of the sweep was 0.69.
