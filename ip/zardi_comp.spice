@@ -21,10 +21,13 @@ xkp clk inp clk vss sg13_lv_nmos w=4.00u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u 
 xkn clk inn clk vss sg13_lv_nmos w=4.00u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * CROSS-COUPLED LATCH
-xm3 qn qp xp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm4 qp qn xn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm5 qn qp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm6 qp qn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Long and wide, because the latch's own Vth mismatch reaches the input divided only by
+* the small gain of the integration phase. At 1u/0.13u it was the largest share of the
+* converter offset.
+xm3 qn qp xp vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm4 qp qn xn vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm5 qn qp vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm6 qp qn vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * RESET
 xr1 qn clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -411,6 +411,23 @@ pair and the aux amplifiers, so each would need about twice its area again, and 
 amplifiers' area costs droop and loop margin, as attempts 2 and 3 showed. The row stays
 listed in `signoff/pending` with its best figure.
 
+### Converter offset (R15)
+
+- Symptom: the converter_offset bench (four SAR conversions of held levels from 96.125
+  to 96.875 LSB, with the DAC, the comparator, the drivers and the SAR control, mean of
+  code + 0.5 - held / LSB) gave a sigma of 3.6 LSB over 29 samples at tt, 11.1 LSB at 3
+  sigma against 8. The thirtieth sample (seed 25) stopped with a timestep too small at
+  reltol 5e-4.
+- Cause: the comparator's input pair (16u/0.3u) accounts for about 1.3 LSB of sigma.
+  The cross-coupled latch at 1u/0.13u has about ten times the Vth sigma of the pair, and
+  the integration phase before the latch takes over gives it little gain to divide by,
+  so the latch made most of the rest. The DAC units add well under 0.1 LSB at code 96.
+- Fix: latch nmos at 4u/0.26u and latch pmos at 2u/0.26u. The resolve time at ss_cold
+  went from 1.51 to 1.67 ns for 0.5 LSB (comp bench), against 4 ns. Over 30 samples at tt
+  the offset reads from -4.25 to 3.25 LSB, sigma 2.23 LSB, and 6.8 LSB at 3 sigma
+  (`signoff sim signoff/zardi.toml converter_offset --corner tt --samples 30`, schematic
+  of the DAC, comparator and drivers). All 30 samples ran to the end.
+
 ### Output CM offset at the passive crossings
 
 - Symptom: at the crossings with bcs or wcs passives, the output common mode settles up
