@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout-png test pytest signoff channel-range channel-phase channel-skew channel-edge crossings clean
+.PHONY: all rtl layout layout-png plots test pytest signoff channel-range channel-phase channel-skew channel-edge crossings clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/zardi.toml channel --corner tt --samples 0
@@ -25,6 +25,11 @@ build/layout/zardi_core.gds: layout/zardi_core.py
 layout-png: build/layout/zardi_core.gds
 	klayout -zz -r layout/render.py -rd gds=$< -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
 		-rd png=doc/zardi_core_layout.png -rd width=900 -rd height=1200
+
+# DATASHEET CURVES
+# Drawn from the run folders that the last `make test` left.
+plots:
+	$(PYTHON) doc/plots.py build/signoff/zardi/spec --out doc
 
 # TESTS
 test: rtl pytest signoff

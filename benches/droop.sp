@@ -37,6 +37,9 @@ let droop = 100 * (line50 - v50) / (line50 - line0)
 let droop_size = abs(droop)
 let held = 1000 * (v50 - line0)
 
+* WINDOW FOR THE DATASHEET
+wrdata droop_window.txt vod
+
 * The output can also end above the line, where the gain error is as large with the
 * other sign, so the row is judged on the size and the signed value is printed beside it.
 if (line50 - line0) > 0.05
