@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout-png test pytest signoff channel-range channel-phase channel-skew channel-edge crossings clean
+.PHONY: all rtl flow layout layout-png test pytest signoff channel-range channel-phase channel-skew channel-edge crossings clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/zardi.toml channel --corner tt --samples 0
@@ -14,6 +14,10 @@ rtl: build/rtl/zardi_sar
 build/rtl/zardi_sar: rtl/zardi_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# STOCK OPENROAD FLOW
+flow:
+	flow/run_flow.sh build/flow
 
 # DRAWN CORE
 layout: build/layout/zardi_core.gds

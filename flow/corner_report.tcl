@@ -1,0 +1,15 @@
+# Worst setup and hold paths of each corner, timed one corner at a time in the final
+# session, because the stock report gives only the worst over all corners.
+set corner_file $::env(REPORTS_DIR)/6_corners.rpt
+set channel [open $corner_file w]
+close $channel
+
+foreach corner $::env(CORNERS) {
+  foreach {check delay} {setup max hold min} {
+    set channel [open $corner_file a]
+    puts $channel "\n==== corner $corner $check"
+    close $channel
+    report_checks -scenes $corner -path_delay $delay -group_path_count 1 \
+      -format full_clock_expanded -digits 3 >> $corner_file
+  }
+}

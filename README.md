@@ -103,9 +103,11 @@ The core (Gm cell, aux amplifiers, CMFB, C_int and reset gate) is drawn in
 `layout/zardi_core.py`, and every bench that uses it runs its extracted netlist, with the
 other blocks as schematics. `signoff/zardi_core.toml` signs off the drawn core alone: DRC,
 LVS, extraction, droop on the extracted core at every corner, the project's own LU.b and
-wide-line spacing measurement, and two planted faults. The rows not met, the design
-targets missed at the crossings and the parts not built yet are in `signoff/pending`, with
-the notes in `doc/design_notes.md`.
+wide-line spacing measurement, and two planted faults. The SAR control is taken through
+the kit's stock OpenROAD flow by the sar_flow bench (`flow/README.md`), and a planted
+logic fault, an LSB that the last decision does not clear, must fail sar_tb. The rows not
+met, the design targets missed at the crossings and the parts not built yet are in
+`signoff/pending`, with the notes in `doc/design_notes.md`.
 
 ## Use
 
@@ -115,6 +117,7 @@ Two commands do the set-up and the work on a fresh machine with the tools below:
 |---|---|
 | `make` | builds the SAR control from source and runs the eight-level sweep on transistors at the typical corner, printing each code beside its held voltage |
 | `make test` | the project's tests (pytest) and `signoff run` on each configuration in `signoff/` |
+| `make flow` | takes the SAR control through the kit's stock OpenROAD flow into `build/flow` and prints its routing violations, worst setup and hold slack at the slow and fast corners and the derate (`flow/README.md`) |
 | `make layout` | draws the core, `build/layout/zardi_core.gds`, from `layout/zardi_core.py` (`make test` builds it first) |
 | `make layout-png` | renders that layout to `doc/zardi_core_layout.png` |
 | `make channel-range` | a record outside CI: the sweep at the typical corner followed by windows at 1.5 and 2.5 times full scale and at zero, where the codes must clamp at 255 above the span and read 0 at zero, without wrapping |
@@ -127,11 +130,11 @@ Two commands do the set-up and the work on a fresh machine with the tools below:
 `make test` and prints `signoff/pending`, the list of rows not met yet and of parts not
 built yet.
 
-The project needs ngspice 45 with XSPICE (d_cosim with Icarus), Icarus Verilog, GNU
-make, Python 3.11, KLayout with the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`, the
-project's sign-off tool. Only the last line of a
-`signoff run`, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that every failing item is
-on the pending list.
+The project needs ngspice 45 with XSPICE (d_cosim with Icarus), Icarus Verilog, GNU make,
+Python 3.11, KLayout with the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts with
+Yosys and OpenROAD under `$FLOW_HOME` and `signoff`, the project's sign-off tool. Only the
+last line of a `signoff run`, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that every
+failing item is on the pending list.
 
 ## Repository
 
@@ -139,6 +142,7 @@ on the pending list.
 |---|---|
 | `ip/` | one SPICE subcircuit a block, `gen_dac.py` with the DAC array it writes |
 | `rtl/` | `zardi_sar.sv`, the SAR control |
+| `flow/` | the SAR control's config, constraints and run script for the stock OpenROAD flow, and its report reader |
 | `benches/` | ngspice decks, their post scripts and the logic testbenches |
 | `layout/` | `zardi_core.py`, the klayout.db script of the drawn core, and `render.py` for its picture |
 | `signoff/` | `zardi.toml`, `zardi_core.toml` (the drawn core alone), the locked limits and `pending` |
