@@ -1,9 +1,9 @@
-# Worst setup and hold paths of each corner, timed one corner at a time in the final
-# session, because the stock report gives only the worst over all corners.
 set corner_file $::env(REPORTS_DIR)/6_corners.rpt
 set channel [open $corner_file w]
 close $channel
 
+# The stock final report gives only the worst path over all corners, so each corner is
+# reported on its own here, in the same session as the final timing.
 foreach corner $::env(CORNERS) {
   foreach {check delay} {setup max hold min} {
     set channel [open $corner_file a]

@@ -1,5 +1,4 @@
 #!/bin/sh
-# Usage: flow/run_flow.sh [WORK_HOME], default build/flow
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
