@@ -28,6 +28,10 @@ gives 300 mV held and code 192. One LSB is 400 mV / 256 = 1.5625 mV.
                      switch controls through zardi_drv (buffers, non-overlap)
 ```
 
+The datasheet, `doc/datasheet.md`, has the ports, the timing of one bit period, the
+supplies, the results with the run that made each figure, the main curves and the tester
+procedure.
+
 ## Timing
 
 The clock is 100 MHz, with rising edges at 0, 10, ... 90 ns of the bit period. The
@@ -120,6 +124,7 @@ Two commands do the set-up and the work on a fresh machine with the tools below:
 | `make flow` | takes the SAR control through the kit's stock OpenROAD flow into `build/flow` and prints its routing violations, worst setup and hold slack at the slow and fast corners and the derate (`flow/README.md`) |
 | `make layout` | draws the core, `build/layout/zardi_core.gds`, from `layout/zardi_core.py` (`make test` builds it first) |
 | `make layout-png` | renders that layout to `doc/zardi_core_layout.png` |
+| `make plots` | draws the datasheet's curves from the run folders of the last `make test` |
 | `make channel-range` | a record outside CI: the sweep at the typical corner followed by windows at 1.5 and 2.5 times full scale and at zero, where the codes must clamp at 255 above the span and read 0 at zero, without wrapping |
 | `make channel-phase` | the sweep at the typical corner with the pulse train moved by half a pulse period, so every window ends in the middle of a pulse (CI runs it at every corner) |
 | `make channel-skew` | a record outside CI: the sweep at ss_cold and ff_hot with the top-plate control 30 ps late and 30 ps early against the other switch controls |
@@ -147,4 +152,4 @@ failing item is on the pending list.
 | `layout/` | `zardi_core.py`, the klayout.db script of the drawn core, and `render.py` for its picture |
 | `signoff/` | `zardi.toml`, `zardi_core.toml` (the drawn core alone), the locked limits and `pending` |
 | `tests/` | pytest for the measurement scripts, with inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | `design_review.rst`, `design_notes.md`, the records made outside CI (`records-*.md`), the results-table writer and the core's layout picture |
+| `doc/` | `datasheet.md` with its curves and `plots.py`, `design_review.rst`, `design_notes.md`, the records made outside CI (`records-*.md`), the results-table writer and the core's layout picture |
