@@ -241,13 +241,14 @@ vvip vip 0 dc 0.62 ac 0.5
 vvin vin 0 dc 0.62 ac 0.5 180
 
 * DAC SAMPLING, TOP PLATES OPEN
-* The open top plates get a DC path of 1 Tohm, far below their admittance at 1 MHz.
+* The open top plates get a DC path of 1 Gohm, which the operating point needs at ss_cold
+* and which is 4000 times below their admittance at 1 MHz.
 xdac vip vin vcm vcm lo topp topn vrefp vrefn vcm vcmo hi lo lo hi hi
 + lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi
 + hi hi hi hi hi hi hi hi hi vdd 0 zardi_dac
 xload topp topn lo loadp loadn vdd 0 zardi_comp
-rdcp topp vcm 1e12 noisy=0
-rdcn topn vcm 1e12 noisy=0
+rdcp topp vcm 1e9 noisy=0
+rdcn topn vcm 1e9 noisy=0
 itest topn topp dc 0 ac 0
 
 .control

@@ -1,11 +1,14 @@
+import importlib.util
 import math
+import os
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
 from model import converter  # noqa: E402
 
@@ -148,3 +151,162 @@ def test_edges_agree_with_conversion():
     for k, edge in enumerate(edges, start=1):
         assert converter.code(edge + step, weights, offset) >= k
         assert converter.code(edge - step, weights, offset) < k
+
+
+# ADC_DNL MEASUREMENT
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("adc_dnl", ROOT / "benches" / "adc_dnl.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def synthetic_levels(bench, weights, attenuation, start=3e-3):
+    lsb = bench.SPAN_V / 256
+    levels = {}
+    for code in bench.CODE_SEQUENCE:
+        bits = [(code >> bit) & 1 for bit in range(7, -1, -1)]
+        levels[code] = start + attenuation * lsb * sum(w * b for w, b in zip(weights, bits))
+    return attenuation * bench.INPUT_STEP_V, levels
+
+
+def test_weights_recovered_from_levels():
+    bench = load_bench()
+    weights = [128.9, 63.6, 32.2, 15.9, 8.05, 3.98, 2.01, 0.97]
+    total, levels = synthetic_levels(bench, weights, 0.85)
+    measured, attenuation = bench.weights_from_levels(total, levels)
+    assert attenuation == pytest.approx(0.85)
+    assert measured == pytest.approx(weights, rel=1e-9)
+
+
+def test_weights_follow_attenuation_and_span():
+    bench = load_bench()
+    total, levels = synthetic_levels(bench, IDEAL, 0.85)
+    measured, _ = bench.weights_from_levels(2 * total, levels)
+    assert measured == pytest.approx([w / 2 for w in IDEAL])
+    measured, _ = bench.weights_from_levels(total, levels, span_v=0.8)
+    assert measured == pytest.approx([w / 2 for w in IDEAL])
+
+
+def test_bad_levels_fail():
+    bench = load_bench()
+    total, levels = synthetic_levels(bench, IDEAL, 0.85)
+    with pytest.raises(ValueError):
+        bench.weights_from_levels(-total, levels)
+    with pytest.raises(ValueError):
+        bench.weights_from_levels(float("nan"), levels)
+    del levels[127]
+    with pytest.raises(ValueError):
+        bench.weights_from_levels(total, levels)
+    _, levels = synthetic_levels(bench, IDEAL, 0.85)
+    levels[128] = levels[127] - 0.2
+    with pytest.raises(ValueError):
+        bench.weights_from_levels(total, levels)
+
+
+def test_switches_follow_codes_without_overlap():
+    bench = load_bench()
+    ref, zer = bench.switch_changes(bench.CODE_SEQUENCE)
+
+    def active(changes, time_ns):
+        state = False
+        for when, wanted in changes:
+            if when <= time_ns:
+                state = wanted
+        return state
+
+    for index, code in enumerate(bench.CODE_SEQUENCE):
+        read = bench.state_time_ns(index) + bench.SETTLE_NS
+        for bit in range(8):
+            assert active(ref[bit], read) == bool(code >> bit & 1)
+            assert active(zer[bit], read) != bool(code >> bit & 1)
+        for bit in range(8):
+            for time_ns in np.arange(0, bench.state_time_ns(len(bench.CODE_SEQUENCE)), 0.25):
+                assert not (active(ref[bit], time_ns) and active(zer[bit], time_ns))
+
+
+def staircase_outputs(bench, levels, up_threshold, down_threshold, vdd=1.2):
+    # outp settles 1 ns after the edge that decides level k, at (k + 1) clocks.
+    half = len(levels) // 2
+    highs = [level > up_threshold for level in levels[:half]] + [level > down_threshold for level in levels[half:]]
+    time = [0.0]
+    outp = [0.0]
+    for index, high in enumerate(highs):
+        settle = ((index + 1) * bench.CLOCK_NS + 1) * 1e-9
+        time += [settle, settle + 1e-12]
+        outp += [outp[-1], vdd if high else 0.0]
+    time.append(((len(levels) + 2) * bench.CLOCK_NS) * 1e-9)
+    outp.append(outp[-1])
+    return np.array(time), np.array(outp), highs
+
+
+def test_comparator_offset_from_staircase():
+    bench = load_bench()
+    levels = bench.staircase()
+    step = levels[1] - levels[0]
+    time, outp, highs = staircase_outputs(bench, levels, 1.3e-3, 0.6e-3)
+    read = bench.decisions(time, outp, 1.2, len(levels))
+    assert read == highs
+    offset, hysteresis = bench.comparator_offset(levels, read)
+    assert offset == pytest.approx(0.95e-3, abs=step / 2)
+    assert hysteresis == pytest.approx(0.7e-3, abs=step)
+
+
+def test_comparator_offset_sign():
+    bench = load_bench()
+    levels = bench.staircase()
+    _, _, highs = staircase_outputs(bench, levels, -2.1e-3, -2.1e-3)
+    offset, _ = bench.comparator_offset(levels, highs)
+    assert offset == pytest.approx(-2.1e-3, abs=(levels[1] - levels[0]) / 2)
+
+
+def test_comparator_outside_ramp_or_chattering_fails():
+    bench = load_bench()
+    levels = bench.staircase()
+    _, _, highs = staircase_outputs(bench, levels, 20e-3, 20e-3)
+    with pytest.raises(ValueError):
+        bench.comparator_offset(levels, highs)
+    _, _, highs = staircase_outputs(bench, levels, 0.0, 0.0)
+    highs[5] = not highs[5]
+    with pytest.raises(ValueError):
+        bench.comparator_offset(levels, highs)
+
+
+def test_waveform_must_cover_the_reads():
+    bench = load_bench()
+    with pytest.raises(ValueError):
+        bench.value_at(np.array([0.0, 1e-9]), np.array([0.0, 0.1]), 2e-9)
+
+
+def sample_header(seed):
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    return "\n".join([
+        f"* tt sample {seed}",
+        f".lib {models}/cornerMOSlv.lib mos_tt_mismatch",
+        f".lib {models}/cornerCAP.lib cap_typ_mismatch",
+        f".option seed={seed} method=gear reltol=1e-4",
+        ".temp 27",
+        ".param vdd=1.2",
+    ]) + "\n"
+
+
+def test_two_seeds_give_two_arrays(tmp_path):
+    # The netlist holds nominal units, so a sample's weights exist only in a run under
+    # its seed. Two seeds must give two different arrays, each close to binary.
+    bench = load_bench()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "ip" / "zardi_dac.spice").read_text() + (ROOT / "ip" / "zardi_comp.spice").read_text())
+    measured = []
+    for seed in (1, 2):
+        directory = tmp_path / f"seed{seed}"
+        directory.mkdir()
+        (directory / "header.spice").write_text(sample_header(seed))
+        bench.spiceinit(directory)
+        bench.run_deck(directory, "dac_weights", bench.dac_deck("header.spice", str(netlist)), needs_op=False)
+        total, levels = bench.dac_levels(*bench.read_time_series(directory / "top.txt"))
+        measured.append(bench.weights_from_levels(total, levels)[0])
+    first, second = np.array(measured)
+    assert np.max(np.abs(first - second)) > 0.02
+    for weights in (first, second):
+        assert np.allclose(weights, IDEAL, rtol=0.02, atol=0.05)
