@@ -25,8 +25,8 @@ SETTLE_NS = 9
 CODE_SEQUENCE = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128]
 
 # Comparator staircase at its inputs, one level a clock cycle, up and then down.
-RAMP_V = 12e-3
-RAMP_LEVELS = 49
+RAMP_V = 20e-3
+RAMP_LEVELS = 81
 CLOCK_NS = 4
 
 
