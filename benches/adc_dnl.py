@@ -209,7 +209,7 @@ def comparator_deck(header, netlist, levels):
         "einn srcn cmi dif 0 -0.5",
         "rinp srcp inp 100",
         "rinn srcn inn 100",
-        "* top-plate capacitance of the DAC",
+        "* DAC top plates",
         "cinp inp 0 0.65p",
         "cinn inn 0 0.65p",
         "xcomp inp inn clk outp outn vdd 0 zardi_comp",
@@ -232,7 +232,7 @@ def decisions(time, outp, vdd, count):
 
 def threshold(levels, highs, rising):
     """Level at which the decisions change once: midway between the last and first sides."""
-    wanted = [not rising] * 1 + [rising] * 1
+    wanted = [not rising, rising]
     changes = [index for index in range(1, len(highs)) if highs[index] != highs[index - 1]]
     if len(changes) != 1 or [highs[0], highs[-1]] != wanted:
         raise ValueError(f"decisions do not change exactly once across the ramp: {highs}")
@@ -264,7 +264,7 @@ def main():
 
     # COMPARATOR OFFSET OF THIS SAMPLE
     levels = staircase()
-    log = run_deck(directory, "comp_offset", comparator_deck(header, netlist, levels), needs_op=False)
+    run_deck(directory, "comp_offset", comparator_deck(header, netlist, levels), needs_op=False)
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd):
         raise ValueError("SIGNOFF_VDD is not set")

@@ -217,12 +217,12 @@ wrdata gain.txt v(outp, outn)
 alter @vnin[acmag] = 0
 alter @itest[acmag] = 1
 ac dec 10 1e3 1e7
-wrdata load.txt v(outp, outn)"""
+wrdata load_joined.txt v(outp, outn)"""
 
 CORE_LOAD = """alter @vnin[acmag] = 0
 alter @itest[acmag] = 1
 ac dec 10 1e3 1e7
-wrdata load.txt v(outp, outn)"""
+wrdata load_alone.txt v(outp, outn)"""
 
 TOP_DECK = """ZARDI noise: DAC top plates
 .include "{header}"
@@ -368,10 +368,10 @@ def main():
         title="DAC joined", header=header, netlist=netlist, dacjoin=1, dacopen=0, analyses=analyses))
     spectrum = read_columns(directory / "spectrum.txt", 2)
     gain = read_columns(directory / "gain.txt", 3)
-    c_total, omega_load = capacitance_a_side(read_columns(directory / "load.txt", 3))
+    c_total, omega_load = capacitance_a_side(read_columns(directory / "load_joined.txt", 3))
     run_deck(directory, "core_alone", CORE_DECK.format(
         title="DAC open", header=header, netlist=netlist, dacjoin=0, dacopen=1, analyses=CORE_LOAD))
-    c_int, _ = capacitance_a_side(read_columns(directory / "load.txt", 3))
+    c_int, _ = capacitance_a_side(read_columns(directory / "load_alone.txt", 3))
     c_dac = c_total - c_int
 
     # Gm over the differential capacitance at 1 MHz, for the integrator gain check
@@ -381,15 +381,15 @@ def main():
     integrator_gain = gm_over_c * SIGNAL_WINDOW_S
 
     # TOP PLATES AND COMPARATOR
-    step = 0.5 * LSB_V * 0.85
     run_deck(directory, "top", TOP_DECK.format(header=header, netlist=netlist))
+    attenuation_table = read_columns(directory / "attenuation.txt", 3)
+    attenuation = abs(complex(attenuation_table[0, 1], attenuation_table[0, 2]))
+    c_top, _ = capacitance_a_side(read_columns(directory / "top.txt", 3))
+    step = 0.5 * LSB_V * attenuation
     log = run_deck(directory, "comparator", COMPARATOR_DECK.format(header=header, netlist=netlist, step=step),
                    needs_op=False)
     log += run_deck(directory, "pair", PAIR_DECK.format(header=header, netlist=netlist))
     comparator = read_figures(log, ["comp_t_int_ps", "comp_density_nv"])
-    attenuation_table = read_columns(directory / "attenuation.txt", 3)
-    attenuation = abs(complex(attenuation_table[0, 1], attenuation_table[0, 2]))
-    c_top, _ = capacitance_a_side(read_columns(directory / "top.txt", 3))
 
     # HELD NOISE
     variances = {"gm": held_noise_variance(spectrum[:, 0], spectrum[:, 1], NOISE_WINDOW_S, omega_load)}
