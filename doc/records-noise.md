@@ -32,7 +32,7 @@ arrays differ by more than 0.02 units and stay within 2 % of binary. It takes ab
 minute.
 
 ```
-signoff sim signoff/zardi.toml adc_dnl --corner tt --samples 20 -j 2 --out build/dnl
+signoff sim signoff/zardi.toml adc_dnl --corner tt --samples 20 -j 1 --out build/dnl
 ```
 
 DAC and comparator as schematics, tt, 20 samples:
@@ -105,9 +105,9 @@ Extracted core, other blocks as schematics, all terms in uV rms at the held outp
 | Integrator reset | 42.5 | 38.6 | 47.4 |
 | DAC reset | 26.7 | 23.8 | 30.2 |
 | Top-plate sampling | 132.7 | 115.9 | 153.4 |
-| Comparator | 206.3 | 155.0 | 264.3 |
+| Comparator | 206.3 | 154.9 | 264.3 |
 | Quantization | 451.1 | 451.1 | 451.1 |
-| Total | 715.4 | 669.8 | 779.9 |
+| Total | 715.4 | 669.8 | 780.0 |
 | C_int a side (fF) | 2361 | 2464 | 2229 |
 | C_dac a side (fF) | 933.5 | 935.3 | 903.0 |
 | C_top a side (fF) | 654 | 704.7 | 605.2 |
