@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout-png test pytest signoff channel-range channel-phase channel-skew channel-edge crossings clean
+.PHONY: all rtl layout layout-png test pytest signoff channel-range channel-phase channel-skew channel-edge crossings model-transfer model-mismatch clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/zardi.toml channel --corner tt --samples 0
@@ -65,6 +65,25 @@ crossings: rtl layout
 	  $(SIGNOFF) sim benches/crossings.toml channel --corner $$corner --samples 0 > build/crossings/channel_$$corner.log 2>&1 || status=1; \
 	  grep '^row' build/crossings/channel_$$corner.log || true; \
 	done; exit $$status
+
+# MODEL RECORDS
+# The model's parameters at each corner, then its transfer over all codes from them.
+MODEL_CORNERS := tt ss_cold ff_hot
+model-transfer: layout
+	mkdir -p build/model-records
+	@status=0; for corner in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim benches/model_records.toml model_transfer --corner $$corner -j 1 \
+	    --out build/model-records/$$corner || status=1; \
+	done; exit $$status
+
+build/model-records/parameters_tt.json: build/layout/zardi_core.gds
+	mkdir -p build/model-records
+	$(SIGNOFF) sim benches/model_records.toml model_transfer --corner tt -j 1 --out build/model-records/tt
+
+# Each sample runs the Gm cell's DC and AC decks and the comparator ramp, two at a time.
+model-mismatch: build/model-records/parameters_tt.json
+	$(SIGNOFF) sim benches/model_records.toml model_mismatch --corner tt --samples 200 -j 2 \
+	  --out build/model-records/mismatch
 
 clean:
 	rm -rf build
