@@ -5,9 +5,9 @@ The plan was reviewed before design work by reading and hand arithmetic, and the
 below were shown with a failing case each. R1 to R12 come from the first review of the
 plan. S1 to S6 come from a second reading of the plan and the specification. R13 to R16
 and the reopened R6 come from a review of the channel's netlists, records and waveforms,
-and D1 to D4 from a review of the plan's second stage. The last column names the test or
-run that covers each fault, and says where that run is not made yet. Records outside CI
-are in ``doc/records-*.md``.
+D1 to D4 from a review of the plan's second stage, and D5 from a review of its third
+stage. The last column names the test or run that covers each fault, and says where that
+run is not made yet. Records outside CI are in ``doc/records-*.md``.
 
 .. list-table::
    :header-rows: 1
@@ -225,3 +225,14 @@ are in ``doc/records-*.md``.
      - 140 um2 a device, with the PMOS sources and the aux amplifiers budgeted, and the
        loops checked again.
      - held_offset, boost_pm and cmfb_pm at every corner in CI.
+   * - D5
+     - adc_dnl would read 256 nominal units from the netlist in every sample, because
+       the mismatch exists only as the header's seed; DNL would be zero whatever the
+       array.
+     - major
+     - Each sample's bit weights are measured in an ngspice run under its own header,
+       from the carry steps between adjacent codes, and the DNL over all 256 codes comes
+       from the converter model (nominal units read 0.004 LSB).
+     - dnl over 20 fixed-seed samples at every corner in CI;
+       ``tests/test_converter.py::test_two_seeds_give_two_arrays``; the planted fault
+       dac_unit_missing fails dnl.

@@ -109,9 +109,15 @@ other blocks as schematics. `signoff/zardi_core.toml` signs off the drawn core a
 LVS, extraction, droop on the extracted core at every corner, the project's own LU.b and
 wide-line spacing measurement, and two planted faults. The SAR control is taken through
 the kit's stock OpenROAD flow by the sar_flow bench (`flow/README.md`), and a planted
-logic fault, an LSB that the last decision does not clear, must fail sar_tb. The rows not
-met, the design targets missed at the crossings and the parts not built yet are in
-`signoff/pending`, with the notes in `doc/design_notes.md`.
+logic fault, an LSB that the last decision does not clear, must fail sar_tb. The error
+model in `model/` is fitted at each corner from block runs by the model bench, which
+compares its held codes with the transistor sweep of the same corner; adc_dnl measures
+each mismatch sample's DAC weights and comparator offset and takes the DNL over all 256
+codes from the converter model; the noise bench combines .noise of the Gm cell and the
+comparator with the kT/C terms into an estimate of the dynamic range. A planted DAC fault,
+bit 1 with one unit where it needs two, must fail dnl. The rows not met and the design
+targets missed at the crossings are in `signoff/pending`, with the notes in
+`doc/design_notes.md`.
 
 ## Use
 
@@ -129,6 +135,8 @@ Two commands do the set-up and the work on a fresh machine with the tools below:
 | `make channel-phase` | the sweep at the typical corner with the pulse train moved by half a pulse period, so every window ends in the middle of a pulse (CI runs it at every corner) |
 | `make channel-skew` | a record outside CI: the sweep at ss_cold and ff_hot with the top-plate control 30 ps late and 30 ps early against the other switch controls |
 | `make channel-edge` | a record outside CI: the sweep at ss_cold scaled so that one level holds 0.3 LSB above a code edge |
+| `make model-transfer` | a record outside CI: the model fitted at tt, ss_cold and ff_hot from its block runs, and its transfer over all 256 codes (`doc/records-model.md`) |
+| `make model-mismatch` | a record outside CI: the held offset and the 1/8 code of the model over 200 mismatch samples at tt, each sample's Gm cell and comparator fitted from its own block runs (`doc/records-model.md`) |
 | `make crossings` | a record outside CI: each block's shortest bench and the channel at the corners and at six crossings of the specification's ranges (`doc/records-crossings.md`) |
 
 `.ci/run` installs the Python packages in `requirements.txt` into `build/venv`, runs
@@ -148,6 +156,7 @@ failing item is on the pending list.
 | `ip/` | one SPICE subcircuit a block, `gen_dac.py` with the DAC array it writes |
 | `rtl/` | `zardi_sar.sv`, the SAR control |
 | `flow/` | the SAR control's config, constraints and run script for the stock OpenROAD flow, and its report reader |
+| `model/` | the channel's error model (`zardi_model.py`), the converter and noise models, and `characterise.py`, which fits the model from block runs and compares it with the transistors |
 | `benches/` | ngspice decks, their post scripts and the logic testbenches |
 | `layout/` | `zardi_core.py`, the klayout.db script of the drawn core, and `render.py` for its picture |
 | `signoff/` | `zardi.toml`, `zardi_core.toml` (the drawn core alone), the locked limits and `pending` |

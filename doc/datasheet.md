@@ -101,6 +101,12 @@ simulation. The table is written from the spec table of the run it names by
 
 The rows not yet met, with their best figures and reasons, are in `signoff/pending`.
 
+The model's records outside CI, its transfer over all 256 codes at tt, ss_cold and ff_hot
+and the held offset and 1/8 code over 200 mismatch samples, are in
+`doc/records-model.md`. Over those samples the model gives a held offset of 17.1 LSB at
+3 sigma and a 1/8 code below 16 in 22 of 200, in line with the held_offset row on
+`signoff/pending`.
+
 ## Curves
 
 The curves are drawn by `doc/plots.py` from the run folders of the run named in the
