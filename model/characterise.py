@@ -40,6 +40,10 @@ CLOCK_TO_LOGIC_S = 120e-12
 CONVERTER_TRIALS = (0, 0, 128, 64, 32, 16, 8, 4, 2, 1, 0)
 CONVERTER_READ_S = tuple(29.8e-9 + 10e-9 * k for k in range(len(CONVERTER_TRIALS)))
 
+# The DAC input path settles within 3 ns of the rejoin at ss_cold (2 ns at tt), so the
+# capacitance after the rejoin is read from 3.5 ns on.
+REJOIN_SETTLE_S = 3.5e-9
+
 GM_FIT_RANGE_V = 0.064
 VOD_FIT_RANGE_V = (0.0, 0.36)
 
@@ -216,7 +220,7 @@ def fit_integrator(record, pulsed_record, parameters):
     current = zardi_model.gm_current(INTEGRATOR_INPUT_V, p.gm_s, p.gm_drop_60mv, p.gm_skew_60mv,
                                      p.offset_current_a)
     c_before, c_slope = fit_capacitance(t, vod_v, current, p.output_conductance_s, 10e-9, p.rejoin_s - 0.5e-9)
-    grid, vod = uniform(t, vod_v, p.rejoin_s + 1.5e-9, INTEGRATOR_INPUT_END_S - 0.3e-9)
+    grid, vod = uniform(t, vod_v, p.rejoin_s + REJOIN_SETTLE_S, INTEGRATOR_INPUT_END_S - 0.3e-9)
     slope = np.gradient(vod, grid)
     c_total = float(np.mean((current - p.output_conductance_s * vod) / slope - c_slope * vod))
     if not c_total > c_before > 0:

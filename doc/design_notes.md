@@ -450,3 +450,21 @@ listed in `signoff/pending` with its best figure.
 - Both were reverted. The bias needs vrp set by a replica that does not share its
   follower with the divider, sized again over the corners with the gm_op table, and this
   stays listed in `signoff/pending`.
+
+## Error model
+
+### Capacitance after the rejoin read too early
+
+- Symptom: the model bench at ss_cold gave agree_lsb 2 against 1, the model's codes one
+  or two below the transistors' from level 3 up (model 180 against 182 at 8/8), with the
+  held error growing with the level to -1.87 LSB. tt and ff_hot agreed code for code.
+- Cause: the fit took the capacitance after the rejoin from the output's slope from
+  1.5 ns after the rejoin. At ss_cold the DAC input path is still settling then (the
+  slope gives 4.9 pF at 1.9 ns and 3.4 pF from 2.9 ns on), so c_dac came out at 1.23 pF
+  against about 0.93 pF settled, and the model integrated too little after the rejoin.
+- Fix: the slope is read from 3.5 ns after the rejoin (REJOIN_SETTLE_S in
+  `model/characterise.py`). Refitted on the same runs, c_dac is 0.93 pF at ss_cold,
+  0.92 pF at tt and 0.90 pF at ff_hot, and the codes differ by at most 1 at the three
+  corners. At ss_cold the model stays 0.7 to 1.1 LSB below the transistors at every level
+  but the one after the zero window (-0.2 LSB), which points to a memory of the previous
+  conversion that the one-window model does not hold.

@@ -28,21 +28,23 @@ and last edges reached, DNL against the mean step. All three corners ran to the 
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Gain (codes/mV) | 6.264 | 6.015 | 6.615 |
-| Input of the first edge, 0 to 1 (mV) | 0.106 | 0.190 | 0.151 |
-| Input of edge 191 to 192 (mV) | 30.60 | 31.85 | 28.97 |
-| Input of the last edge, 254 to 255 (mV) | 40.65 | not reached by 42 mV | 38.55 |
-| Edges within 0 to 42 mV | 255 | 252 | 255 |
-| INL (LSB) | 0.34 | 0.60 | 0.39 |
+| Gain (codes/mV) | 6.256 | 6.063 | 6.605 |
+| Input of the first edge, 0 to 1 (mV) | 0.086 | 0.287 | 0.127 |
+| Input of edge 191 to 192 (mV) | 30.62 | 31.70 | 28.99 |
+| Input of the last edge, 254 to 255 (mV) | 40.69 | not reached by 42 mV | 38.59 |
+| Edges within 0 to 42 mV | 255 | 253 | 255 |
+| INL (LSB) | 0.34 | 0.59 | 0.39 |
 | DNL (LSB) | 0.13 | 0.15 | 0.13 |
-| Codes of the levels 1/8 to 8/8 | 23 47 70 94 117 141 164 188 | 22 45 67 90 113 135 158 180 | 24 49 74 99 124 149 173 198 |
+| Codes of the levels 1/8 to 8/8 | 23 47 70 94 117 140 164 187 | 22 44 67 90 113 136 158 181 | 24 49 74 99 124 149 173 198 |
 
 The codes of the eight levels are the model's; the transistor sweep of the channel at the
 same corners gives 23 and 188 at tt, 23 and 182 at ss_cold and 24 and 198 at ff_hot
-(channel bench, extracted core). The model's 8/8 code at ss_cold sits 2 codes below the
-transistors'. The pulsed input (the squarer's pulse train in place of its DC equivalent)
-moves the held voltage by 0.07 LSB at tt, 0.17 LSB at ss_cold and -0.01 LSB at ff_hot
-(pulsed_err_lsb).
+(channel bench, extracted core). The pulsed input of the integrator deck (the squarer's
+pulse train at 2/8 in place of its DC equivalent) shows the model 0.14 LSB above the
+transistors at tt, 0.08 LSB below at ss_cold and 0.08 LSB above at ff_hot
+(pulsed_err_lsb). An earlier fit, which read the capacitance after the rejoin before the
+DAC input path had settled, gave 180 at 8/8 at ss_cold (`design_notes.md`, Error model);
+these figures are from the fit that reads it 3.5 ns after the rejoin.
 
 ## Held offset and 1/8 code over 200 mismatch samples
 
