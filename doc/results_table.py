@@ -110,7 +110,10 @@ def source(row, extracted=frozenset()):
 def render(rows, run, extracted=frozenset()):
     out = [BEGIN, "", f"Figures from `{run}`. Source says whether a figure comes from the"
            " schematic (transistors with estimated wiring), the extracted core with the other"
-           " blocks as schematics, the model or a logic simulation.", "",
+           " blocks as schematics, the model or a logic simulation. Status is copied from"
+           " signoff's table, which says 'on the schematic' for every simulated row of a"
+           " configuration whose top cell is not drawn, also where the benches ran the"
+           " extracted core.", "",
            "| Row | Limit | Worst | Unit | Corner | Source | Status |",
            "|---|---|---|---|---|---|---|"]
     for row in rows:

@@ -53,10 +53,10 @@ make model-mismatch
 ```
 
 The make target runs the same bench with two samples at a time; this record was made
-with four, which changes nothing but the wall time (about 13 minutes):
+with three, which changes nothing but the wall time (about 17 minutes):
 
 ```
-signoff sim benches/model_records.toml model_mismatch --corner tt --samples 200 -j 4 --out build/model-records/mismatch
+signoff sim benches/model_records.toml model_mismatch --corner tt --samples 200 -j 3 --out build/model-records/mismatch
 ```
 
 Each fixed-seed sample runs the Gm cell's DC and AC decks and the comparator ramp under
@@ -68,8 +68,8 @@ zero input and the codes of the eight levels.
 
 | Figure, tt, 200 samples | Mean | Sigma | Lowest | Highest |
 |---|---|---|---|---|
-| Held offset at zero input (LSB) | 0.19 | 5.63 | -12.93 | 14.21 |
-| Code of the 1/8 level | 23.3 | 6.03 | 8 | 40 |
+| Held offset at zero input (LSB) | 0.32 | 5.62 | -12.77 | 14.31 |
+| Code of the 1/8 level | 23.3 | 6.02 | 8 | 40 |
 | Code of the 8/8 level | | | 172 | 203 |
 | Comparator offset (mV) | | 2.99 | | |
 
@@ -77,10 +77,10 @@ The two record rows of `benches/model_records.toml` are missed:
 
 | Row | Limit | Figure | Result |
 |---|---|---|---|
-| model_held_offset | 3 sigma at most 15 LSB | 17.09 LSB | missed |
+| model_held_offset | 3 sigma at most 15 LSB | 17.18 LSB | missed |
 | model_code_bottom | at least 16 | 8 (sample 148); 22 of 200 samples below 16 | missed |
 
-The model's 3-sigma held offset, 17.1 LSB, agrees with the transistor figure of the
+The model's 3-sigma held offset, 17.2 LSB, agrees with the transistor figure of the
 project row held_offset, 17.7 LSB over 30 samples (held_offset bench, extracted core),
 which stays on `signoff/pending` with its attempts in `design_notes.md`. The 1/8 code
 falls below 16 in 11 % of the samples for the same reason: the held offset, not the
