@@ -21,7 +21,9 @@ The release run judges every row as CI does, but lets no row stand open on
 | held_offset (project row) | 3 sigma at most 15 LSB over 30 samples at tt | -17.75 LSB (mean -1.8, sigma 5.3), extracted core | The tails, the input pair and the aux amplifiers give about equal shares of the offset. Four recorded attempts (`design_notes.md`, Held offset) left it out of reach without giving back droop or the N boost loop's margin. The model over 200 samples gives 17.2 LSB (`records-model.md`). |
 
 No row carries out_of_reach, so held_offset fails a release. Every other row of
-`signoff/zardi.toml`, the locked rows included, was met at every corner it names.
+`signoff/zardi.toml`, the locked rows included, was met at every corner it names. The stretch
+rows are printed and do not gate: dr_stretch is met (51.66 dB worst, ff_hot, model) and
+droop_stretch is missed (0.965 % at tt against 0.5, extracted core).
 
 The design targets on `signoff/pending` under keys with no colon have no row, so the
 release run does not judge them; they still stand:
