@@ -166,4 +166,4 @@ failing item is on the pending list.
 | `layout/` | `zardi_core.py`, the klayout.db script of the drawn core, and `render.py` for its picture |
 | `signoff/` | `zardi.toml`, `zardi_core.toml` (the drawn core alone), the locked limits and `pending` |
 | `tests/` | pytest for the measurement scripts, with inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | `datasheet.md` with its curves and `plots.py`, `design_review.rst`, `design_notes.md`, the records made outside CI (`records-*.md`), the results-table writer and the core's layout picture |
+| `doc/` | `datasheet.md` with its curves and `plots.py`, `design_review.rst`, `design_notes.md`, the records made outside CI (`records-*.md`), the CI time (`ci-time.md`), the release run (`release.md`), the results-table writer and the core's layout picture |
