@@ -79,6 +79,13 @@ def droop_window(spec, corner, release_ns=10.0):
 
 # PLOTS
 
+def finish(figure, axes, path):
+    axes.grid(alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+
+
 def plot_codes(spec, out, plt):
     figure, axes = plt.subplots(figsize=(5, 3.6))
     inputs = [FULL_SCALE_MV * level / 8 for level in LEVELS]
@@ -87,10 +94,7 @@ def plot_codes(spec, out, plt):
     axes.plot([0, FULL_SCALE_MV], [0, 300 / LSB_MV], "k:", label="300 mV at 30 mV")
     axes.set_xlabel("DC-equivalent differential input (mV)")
     axes.set_ylabel("code")
-    axes.grid(alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(out / "datasheet_codes.png", dpi=100)
+    finish(figure, axes, out / "datasheet_codes.png")
 
 
 def plot_droop(spec, out, plt):
@@ -101,10 +105,7 @@ def plot_droop(spec, out, plt):
         axes.plot(time[keep], vod[keep], label=corner)
     axes.set_xlabel("time from reset release (ns)")
     axes.set_ylabel("differential output (mV)")
-    axes.grid(alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(out / "datasheet_droop.png", dpi=100)
+    finish(figure, axes, out / "datasheet_droop.png")
 
 
 def plot_gain(spec, out, plt):
@@ -115,10 +116,7 @@ def plot_gain(spec, out, plt):
     axes.axhline(55, color="k", linestyle=":", label="55 dB")
     axes.set_xlabel("differential output (mV)")
     axes.set_ylabel("Gm cell DC gain (dB)")
-    axes.grid(alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(out / "datasheet_gain.png", dpi=100)
+    finish(figure, axes, out / "datasheet_gain.png")
 
 
 def main(argv=None):
