@@ -18,6 +18,11 @@ minutes. Its parts, as the run's own log gives them:
 | `signoff run signoff/zardi.toml`, faults group (two planted faults) | 257 s |
 | `signoff run signoff/zardi_core.toml`, every group | about 60 s |
 
+A second whole run, on a clean clone at the final state of the same day (the datasheet
+curve script tidied, documents updated), also passed, in 1965 s (32 min 45 s): pytest
+108 s, the zardi spec group 1547 s with the same single open row, its faults 250 s, and
+zardi_core SIGNOFF PASS.
+
 The spec group runs its benches side by side on the 8 cores. Its longest chains are the
 channel benches (one run of 1.15 us of the whole channel takes about 8.5 minutes at tt,
 `design_notes.md`, Channel run time), which channel, channel_phase and the model bench
