@@ -2,8 +2,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
-.PHONY: all rtl flow layout layout-png plots test pytest signoff channel-range channel-phase channel-skew channel-edge crossings model-transfer model-mismatch clean
+.PHONY: all rtl flow layout layout-png plots test pytest signoff $(SIGNOFF_RUNS) channel-range channel-phase channel-skew channel-edge crossings model-transfer model-mismatch clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/zardi.toml channel --corner tt --samples 0
@@ -36,13 +37,19 @@ plots:
 	$(PYTHON) doc/plots.py build/signoff/zardi/spec --out doc
 
 # TESTS
-test: rtl pytest signoff
+# pytest and each configuration's sign-off run side by side, each printing its output
+# as one block when it ends; -k lets every run finish when another one fails.
+test: rtl layout
+	@$(MAKE) --no-print-directory -k -j 3 -O pytest $(SIGNOFF_RUNS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@$(MAKE) --no-print-directory -k -j 2 -O $(SIGNOFF_RUNS)
+
+signoff-%: layout
+	$(SIGNOFF) run signoff/$*.toml
 
 # RECORDS OUTSIDE CI
 channel-range: rtl

@@ -114,13 +114,13 @@ rb0 l_b0 b0 1k
 * ACCURACY
 * ngspice drops the truncation-error tolerance to 1 when XSPICE devices are present,
 * which makes this run half as long again. The bridges carry only clean logic edges, so
-* the usual analog value of 7 is kept. reltol is relaxed to 1e-3 to keep one run within
-* six minutes. Against 1e-4 no code moved and no held voltage moved by 0.12 LSB or more.
+* the usual analog value of 7 is kept. reltol stays at the configured 1e-4, because the
+* extracted core stopped with a time-step failure at 1e-3.
 .options xtrtol=7
 
 .control
 set num_threads=1
-save vdd outp outn gb_top c7 c6 c5 c4 c3 c2 c1 c0 valid
+save vdd outp outn gb_top topp topn c7 c6 c5 c4 c3 c2 c1 c0 valid
 + xafe.g_rsti xafe.gb_rsti xafe.g_hold xafe.g_rstd xafe.gb_rstd xafe.g_smp xafe.gb_smp
 + xafe.g_ref7 xafe.gb_ref7
 + i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
@@ -217,8 +217,32 @@ while period <= periods
   end
   let valid_ok = v_valid gt vh
 
+  * Sampled charge, from the top plates before the first, second and last compare edges
+  * The first two trials differ by 64 codes and give the top plates' gain. The last trial
+  * lies within one code of the sample, so an error in that gain hardly moves the result,
+  * which reads the sample to a fraction of an LSB, free of the quantizer.
+  let t_read = start + 59.8n
+  meas tran d_p find v(topp) at=$&t_read
+  meas tran d_n find v(topn) at=$&t_read
+  let d_first = d_p - d_n
+  let t_read = start + 69.8n
+  meas tran d_p find v(topp) at=$&t_read
+  meas tran d_n find v(topn) at=$&t_read
+  let d_second = d_p - d_n
+  let t_read = start + 129.8n
+  meas tran d_p find v(topp) at=$&t_read
+  meas tran d_n find v(topn) at=$&t_read
+  let d_last = d_p - d_n
+  let trial_second = 64
+  if code ge 128
+    let trial_second = 192
+  end
+  let trial_last = 2 * floor(code / 2) + 1
+  let top_gain = (d_second - d_first) / (trial_second - 128)
+  let sampled_mv = (trial_last - d_last / top_gain) * 400 / 256
+
   if period <= 10
-    echo "window $&period level $&level tsel $&tsel valid $&valid_ok code $&code held_mv $&held_mv rejoin_mv $&rejoin_mv edge_to_top_ps $&edge_to_top_ps rstd_to_smp_ps $&rstd_to_smp_ps top_to_smp_ps $&top_to_smp_ps smp_to_rsti_ps $&smp_to_rsti_ps smp_to_ref_ps $&smp_to_ref_ps rsti_to_hold_ps $&rsti_to_hold_ps" >> channel.txt
+    echo "window $&period level $&level tsel $&tsel valid $&valid_ok code $&code held_mv $&held_mv sampled_mv $&sampled_mv rejoin_mv $&rejoin_mv edge_to_top_ps $&edge_to_top_ps rstd_to_smp_ps $&rstd_to_smp_ps top_to_smp_ps $&top_to_smp_ps smp_to_rsti_ps $&smp_to_rsti_ps smp_to_ref_ps $&smp_to_ref_ps rsti_to_hold_ps $&rsti_to_hold_ps" >> channel.txt
   else
     echo "window $&period level $&level valid $&valid_ok code $&code held_mv $&held_mv" >> channel_range.txt
     if period eq 12

@@ -9,7 +9,7 @@ LEVELS = range(1, 9)
 TSEL_TARGET = 96
 SUPPLIES = ("vdd", "vrefp", "vrefn", "vcm")
 DELAYS = ("edge_to_top_ps", "rstd_to_smp_ps", "top_to_smp_ps", "smp_to_rsti_ps", "smp_to_ref_ps", "rsti_to_hold_ps")
-WINDOW_KEYS = ("level", "tsel", "valid", "code", "held_mv", "rejoin_mv") + DELAYS
+WINDOW_KEYS = ("level", "tsel", "valid", "code", "held_mv", "sampled_mv", "rejoin_mv") + DELAYS
 
 
 class ChannelDataError(Exception):
@@ -122,6 +122,13 @@ def figures(supply, windows):
         out.append((f"code_lvl{level}", sweep[level]["code"]))
     for level in LEVELS:
         out.append((f"held_lvl{level}_mv", sweep[level]["held_mv"]))
+
+    # SAMPLED AGAINST HELD
+    # What the DAC took, read from its top plates, against the output at the sampling instant.
+    for level in LEVELS:
+        out.append((f"sampled_lvl{level}_mv", sweep[level]["sampled_mv"]))
+    sample_errors = [(sweep[level]["sampled_mv"] - sweep[level]["held_mv"]) / LSB_MV for level in LEVELS]
+    out.append(("sample_err_lsb", max(sample_errors, key=abs)))
 
     # OUTPUT BEFORE THE DAC REJOINS
     out.append(("rejoin_peak_mv", sweep[last]["rejoin_mv"]))

@@ -1,8 +1,8 @@
 zardi switches: on-conductance against signal level
 * Each DAC switch is copied from ip/gen_dac.py at the size of one 16-unit group (bit 4)
 * or, for the top-plate and input-select switches, at full size. The integrator reset
-* gate is copied from zardi_intcap at full size. Every switch has 1 mV across it at the
-* swept signal level and its gate at the on level.
+* gate is zardi_intcap itself, so the record follows its netlist. Every switch has 1 mV
+* across it at the swept signal level and its gate at the on level.
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -40,10 +40,11 @@ vsel sig sel_b dc 1m
 xseln sig vdd sel_b 0 sg13_lv_nmos w=60u l=0.3u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
 xselp sig 0 sel_b vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
 
-* INTEGRATOR RESET GATE OF ZARDI_INTCAP, TRANSMISSION GATE
+* INTEGRATOR RESET GATE
 vint sig int_b dc 1m
-xintn sig vdd int_b 0 sg13_lv_nmos w=160u l=0.13u ng=32 as=29.1p ad=27.2p ps=214.4u pd=170.9u
-xintp sig 0 int_b vdd sg13_lv_pmos w=320u l=0.13u ng=64 as=57.9p ad=54.4p ps=425.7u pd=341.8u
+vrstb rstb 0 0
+xint sig int_b vdd rstb vdd 0 zardi_intcap
+.include "$ROOT/ip/zardi_intcap.spice"
 
 .control
 dc vsig 0.4 0.85 0.05
@@ -94,6 +95,8 @@ echo "tau_zer_ps = $&tau_zer_ps"
 echo "g_top_us = $&g_top_us"
 echo "g_sel_min_us = $&g_sel_min_us"
 let g_int_min_us = vecmin(g_int[1,9]) * 1e6
+let r_int_max_ohm = 1 / vecmin(g_int[1,9])
 echo "g_int_min_us = $&g_int_min_us"
+echo "r_int_max_ohm = $&r_int_max_ohm"
 .endc
 .end

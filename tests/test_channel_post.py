@@ -56,6 +56,9 @@ def test_known_answer():
     assert result["held_lvl5_mv"] == pytest.approx(188.28125)
     assert result["held_lvl8_mv"] == pytest.approx(300.0)
     assert result["rejoin_peak_mv"] == pytest.approx(390.4)
+    assert result["sampled_lvl3_mv"] == pytest.approx(111.71875)
+    assert result["sampled_lvl8_mv"] == pytest.approx(300.0)
+    assert result["sample_err_lsb"] == pytest.approx(-0.5, abs=1e-9)
     assert result["delay_edge_to_top_ps"] == pytest.approx(421)
     assert result["delay_rstd_to_smp_ps"] == pytest.approx(117)
     assert result["delay_top_to_smp_ps"] == pytest.approx(330)
@@ -118,6 +121,21 @@ def test_worst_code_error_in_either_window(first, second):
     text = replace_field(text, 4, "code", 24 + first)
     text = replace_field(text, 6, "code", 48 + second)
     assert run(text)["code_err_lsb"] == pytest.approx(max(first, second) + 0.5)
+
+
+# Window 2 holds level 4 at 150 mV and window 8 level 3 at 112.5 mV.
+@pytest.mark.parametrize("first, second", [(2.0, -3.0), (-3.0, 2.0)])
+def test_largest_sample_error_keeps_its_sign(first, second):
+    text = replace_field(known_text(), 2, "sampled_mv", 150.0 + first * channel_post.LSB_MV)
+    text = replace_field(text, 8, "sampled_mv", 112.5 + second * channel_post.LSB_MV)
+    assert run(text)["sample_err_lsb"] == pytest.approx(-3.0)
+
+
+def test_sample_error_follows_the_sampled_side():
+    # A sample that lost a tenth of its charge reads low by a tenth of the held level.
+    text = replace_field(known_text(), 3, "sampled_mv", 270.0)
+    text = replace_field(text, 8, "sampled_mv", 112.5)
+    assert run(text)["sample_err_lsb"] == pytest.approx(-30.0 / channel_post.LSB_MV)
 
 
 @pytest.mark.parametrize("delay", channel_post.DELAYS)
@@ -189,6 +207,8 @@ def test_missing_supply_fails(tmp_path, capsys):
     ("top_to_smp_ps 350", "top_to_rsti_ps 350"),
     ("rsti_to_hold_ps 184", "rsti_to_hold_ps"),
     ("rejoin_mv 195.4", "rejoin_mv"),
+    ("sampled_mv 150.0 ", ""),
+    ("sampled_mv 150.0", "sampled_mv inf"),
     ("vrefp 0.8 10.0", "vrefp 0.8"),
     ("window 2", "windw 2"),
 ])

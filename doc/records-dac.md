@@ -6,8 +6,8 @@ Every switch of the DAC, and the integrator's reset gate, must conduct at its si
 level in the slowest corner. The switch_sweep bench holds 1 mV across each switch, with
 its gate at the on level, and sweeps the signal from 0.40 to 0.85 V. The bottom-plate switches are taken at the size
 of one 16-unit group (bit 4), and the top-plate and input-select switches at full size.
-The integrator's reset gate is a copy of the transmission gate in zardi_intcap (160 um
-nmos, 320 um pmos, both l=0.13u). The table was made with:
+The integrator's reset gate is zardi_intcap itself (schematic, 40 um nmos and 80 um pmos,
+both l=0.13u), so the record follows the netlist. The table was made with:
 
     signoff sim signoff/zardi.toml switch_sweep --corner ss_cold
 
@@ -15,16 +15,16 @@ Conductance in uS:
 
 | Level (mV) | Input (smp) | DAC reset | vrefp pmos | vrefn nmos | Mid-scale pmos | Top plate | Input select | Integrator reset |
 |---|---|---|---|---|---|---|---|---|
-| 400 | 901 | 410 | 0.043 | 294 | 2.9 | 12.9 | 18096 | 31564 |
-| 450 | 648 | 289 | 0.3 | 148 | 14.2 | 86.3 | 13216 | 17187 |
-| 500 | 421 | 182 | 2.0 | 53.7 | 56.7 | 482 | 8782 | 7324 |
-| 550 | 240 | 99.2 | 11.7 | 11.8 | 157 | 1728 | 5178 | 3322 |
-| 600 | 143 | 59.7 | 45.4 | 1.8 | 317 | 3965 | 3105 | 6025 |
-| 650 | 157 | 74.2 | 110 | 0.25 | 521 | 6944 | 3080 | 13800 |
-| 700 | 249 | 124 | 198 | 0.035 | 751 | 10395 | 4685 | 24590 |
-| 750 | 374 | 188 | 299 | 0.0047 | 996 | 14097 | 6972 | 37133 |
-| 800 | 510 | 257 | 409 | 0.00065 | 1245 | 17876 | 9490 | 50608 |
-| 850 | 649 | 328 | 521 | 8.9e-05 | 1491 | 21611 | 12081 | 64430 |
+| 400 | 901 | 410 | 0.043 | 294 | 2.9 | 12.9 | 18096 | 7891 |
+| 450 | 648 | 289 | 0.3 | 148 | 14.2 | 86.3 | 13216 | 4297 |
+| 500 | 421 | 182 | 2.0 | 53.7 | 56.7 | 482 | 8782 | 1831 |
+| 550 | 240 | 99.2 | 11.7 | 11.8 | 157 | 1728 | 5178 | 831 |
+| 600 | 143 | 59.7 | 45.4 | 1.8 | 317 | 3965 | 3105 | 1506 |
+| 650 | 157 | 74.2 | 110 | 0.25 | 521 | 6944 | 3080 | 3450 |
+| 700 | 249 | 124 | 198 | 0.035 | 751 | 10395 | 4685 | 6147 |
+| 750 | 374 | 188 | 299 | 0.0047 | 996 | 14097 | 6972 | 9283 |
+| 800 | 510 | 257 | 409 | 0.00065 | 1245 | 17876 | 9490 | 12652 |
+| 850 | 649 | 328 | 521 | 8.9e-05 | 1491 | 21611 | 12081 | 16108 |
 
 Each switch works at its own level: the input and reset switches from 0.45 to 0.85 V,
 the vrefp pmos at 0.8 V, the vrefn nmos at 0.4 V, and the mid-scale and top-plate
@@ -40,13 +40,36 @@ group switch) at those levels:
 | tau_zer_ps | 101 | mid-scale pmos at 0.6 V |
 | g_top_us | 3965 | top-plate pmos at 0.6 V (about 250 ohm, 0.15 ns on the array) |
 | g_sel_min_us | 3080 | input select, worst from 0.45 to 0.85 V |
-| g_int_min_us | 3322 | integrator reset gate, worst from 0.45 to 0.85 V (at 0.55 V, about 300 ohm) |
+| g_int_min_us | 831 | integrator reset gate, worst from 0.45 to 0.85 V (at 0.55 V) |
+| r_int_max_ohm | 1204 | the same as a resistance |
 
 The weakest point is the input transmission gate near 0.6 V, where both of its devices
 are close to threshold. Its 224 ps is about 1.5 % of the 15 ns sampling phase.
 
 The integrator's reset gate is weakest at 0.55 V, close to the output common mode, where
-it still gives about 300 ohm.
+it gives 1204 ohm (104 ohm at tt and 40 ohm at ff_hot from the same bench). An earlier
+version of this record copied the first gate of 160 um and 320 um, which read about 300
+ohm here.
+
+### Residual at release
+
+The inputs are shorted through the whole reset, so the gate carries no signal current
+when it opens, and the residual has two parts:
+
+- The held voltage that the gate has not yet removed. The gate works on the outputs'
+  capacitance with the DAC disconnected, about 2.3 pF a side, or 1.15 pF across the gate.
+  At 1204 ohm that is a time constant of about 1.4 ns, and the reset lasts about 45 ns,
+  so even 400 mV before the reset leaves nothing that can be measured.
+- The Gm cell's offset current through the gate's resistance. held_offset prints it as
+  reset_residual_lsb, read just before the release. Two mismatch samples at ss_cold
+  (`signoff sim signoff/zardi.toml held_offset --corner ss_cold --samples 2`, extracted
+  core) read -0.35 LSB and +0.19 LSB for held offsets of -8.9 and +6.7 LSB, and the same
+  samples read -0.03 and +0.02 LSB at tt. The residual is about 4 % of the held offset at
+  ss_cold, 0.6 LSB for a 15 LSB sample.
+
+The residual budget at release is 2 % of full scale at a pulse peak, 3.8 LSB. At ss_cold
+the gate leaves at most about 0.6 LSB, and it is an offset, not a gain error, because the
+inputs are shorted when the gate opens.
 
 At the other corners the same bench gives shorter time constants (worst tau_rst_ps is
 99 at tt and 49 at ff_hot).
@@ -55,7 +78,7 @@ At the other corners the same bench gives shorter time constants (worst tau_rst_
 
 Made with `signoff sim signoff/zardi.toml BENCH --corner CORNER` for BENCH comp, drv
 and dac. The drv and dac benches load the integrator reset lines with copies of the
-reset gate of zardi_intcap (160 um nmos, 320 um pmos). The comparator's input step is 0.67 mV, half an LSB times the top-plate
+reset gate of zardi_intcap (40 um nmos, 80 um pmos). The comparator's input step is 0.67 mV, half an LSB times the top-plate
 attenuation that the dac bench measures at tt.
 
 The drv and dac figures at tt and ss_cold were taken again with the narrower input path
