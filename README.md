@@ -131,7 +131,7 @@ Two commands do the set-up and the work on a fresh machine with the tools below:
 | Command | What it does |
 |---|---|
 | `make` | builds the SAR control from source and runs the eight-level sweep on transistors at the typical corner, printing each code beside its held voltage |
-| `make test` | the project's tests (pytest) and `signoff run` on each configuration in `signoff/` |
+| `make test` | the project's tests (pytest) and `signoff run` on each configuration in `signoff/`, all three side by side, each printing its output when it ends |
 | `make flow` | takes the SAR control through the kit's stock OpenROAD flow into `build/flow` and prints its routing violations, worst setup and hold slack at the slow and fast corners and the derate (`flow/README.md`) |
 | `make layout` | draws the core, `build/layout/zardi_core.gds`, from `layout/zardi_core.py` (`make test` builds it first) |
 | `make layout-png` | renders that layout to `doc/zardi_core_layout.png` |

@@ -182,6 +182,9 @@ row that it checks, and the pass limit is that row's.
    within 1 LSB (row test_path, 1 LSB). Step the differential input by a quarter LSB
    from 96.125 to 96.875 LSB: the mean of code + 0.5 - input / LSB over the four steps is
    the converter's own offset (row converter_offset, 8 LSB at 3 sigma over parts).
+   Discard the code of the bit period after tsel falls: the select switches join the
+   test pins to the integrator while they change over, so that window holds up to about
+   30 mV of the test level.
 4. Offset at zero input. With tsel low and inp = inn = vicm, the zero window reads code
    0 when the held offset is negative. Apply the 1/8 level of step 5 instead and compare
    its code with 23, the 1/8 code of the extracted core at tt: the difference, less the
