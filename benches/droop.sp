@@ -30,12 +30,19 @@ let vod = v(outp) - v(outn)
 meas tran v1 find vod at=11n
 meas tran v5 find vod at=15n
 meas tran v50 find vod at=60n
+meas tran vearly find vod at=13n
+meas tran vlate find vod at=50n
 let slope = (v5 - v1) / 4
 let line0 = v1 - slope
 let line50 = v1 + 49 * slope
 let droop = 100 * (line50 - v50) / (line50 - line0)
 let droop_size = abs(droop)
 let held = 1000 * (v50 - line0)
+
+* SLOPE AT THE START AND THE END OF THE WINDOW
+let slope_start = 1000 * (v5 - vearly) / 2
+let slope_end = 1000 * (v50 - vlate) / 10
+let slope_rise = 100 * (slope_end / slope_start - 1)
 
 * WINDOW FOR THE DATASHEET
 wrdata droop_window.txt vod
@@ -46,6 +53,9 @@ if (line50 - line0) > 0.05
   echo "droop_pct = $&droop_size"
   echo "droop_signed_pct = $&droop"
   echo "held_mv = $&held"
+  echo "slope_start_mv_ns = $&slope_start"
+  echo "slope_end_mv_ns = $&slope_end"
+  echo "slope_rise_pct = $&slope_rise"
 end
 .endc
 .end

@@ -25,22 +25,37 @@ xmisrc vicm vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xmirep vicm vicm stail vss sg13_lv_nmos w=2.67u l=0.7u ng=1 as=0.908p ad=0.908p ps=6.02u pd=6.02u ; input device at 1/75 scale
 
 * NMOS REGULATION POINT
+* vrn sits a strong-inversion Vgs difference above a copy of the tail target, which follows
+* the input device's Vov, so the input devices keep about 50 mV of vds margin at every corner.
+* Both devices are short, so their Vth track, and the follower sees no resistor.
+xmnlevel vdd tgate nbase vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; copy of xmtfollow
+xmnbase nbase ibias vss vss sg13_lv_nmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.76u pd=7.76u ; 2 uA, half from the diode
 xmnsrc ngate vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmndiode ngate ngate vss vss sg13_lv_nmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmnfollow vdd ngate vrn vss sg13_lv_nmos w=32u l=1u ng=8 as=7.6p ad=6.08p ps=43.8u pd=34.1u
-xmnsink vrn ibias vss vss sg13_lv_nmos w=12.8u l=2u ng=2 as=3.39p ad=2.43p ps=27.8u pd=13.9u ; 8 uA, 7 uA of it from the divider
+xmndiode ngate ngate nbase vss sg13_lv_nmos w=0.3u l=1.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmnfollow vdd ngate vrn vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmnsink vrn ibias vss vss sg13_lv_nmos w=1.6u l=2u ng=1 as=0.544p ad=0.544p ps=4.56u pd=4.56u ; 1 uA
 
 * PMOS REGULATION POINT
-xmpsnk pgate ibias vss vss sg13_lv_nmos w=1.6u l=2u ng=1 as=0.544p ad=0.544p ps=4.56u pd=4.56u
-xmpdio pgate pgate vdd vdd sg13_lv_pmos w=1u l=1.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpfollow vss pgate vrp vrp sg13_lv_pmos w=6u l=1u ng=2 as=1.59p ad=1.14p ps=14.12u pd=6.76u
-xmpsrc vrp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.12p ad=1.52p ps=17.1u pd=8.76u ; 8 uA, 7 uA of it into the divider
+* A dense diode against a long follower in moderate inversion leaves vrp about Vdsat + 30 mV
+* of a Gm source below vdd. Only the follower's own current flows in it.
+xmpsnk pgate ibias vss vss sg13_lv_nmos w=1.6u l=2u ng=1 as=0.544p ad=0.544p ps=4.56u pd=4.56u ; 1 uA
+xmpdio pgate pgate vdd vdd sg13_lv_pmos w=0.3u l=1.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmpfollow vss pgate vrp vrp sg13_lv_pmos w=9.6u l=2.4u ng=2 as=2.448p ad=1.632p ps=16.56u pd=8.28u
+xmpsrc vrp vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.9 uA
 
 * OUTPUT COMMON MODE
-* The divider is about 25 kohm, so vcmo and its decoupling settle within 0.3 us of the
-* supply ramp. The decoupling takes the common-mode charge that the DAC reset returns.
-xrc1 vrp vcmo vss rppd w=0.5u l=96u
-xrc2 vcmo vrn vss rppd w=0.5u l=96u
+* The divider hangs between its own copies of the two followers at twice their width, so its
+* current, which follows the rppd corner, moves vtop and vbot towards each other and leaves
+* vrp and vrn alone. About 7 uA of the 9 uA in each copy flows in the divider.
+xmdsrc vtop vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=2.65p ad=1.9p ps=21.36u pd=10.76u ; 9 uA
+xmdtop vss pgate vtop vtop sg13_lv_pmos w=19.2u l=2.4u ng=4 as=4.08p ad=3.264p ps=28.16u pd=16.56u
+xmdbot vdd ngate vbot vss sg13_lv_nmos w=10u l=1u ng=2 as=2.65p ad=1.9p ps=21.36u pd=10.76u
+xmdsink vbot ibias vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=34.72u pd=17.52u ; 9.4 uA
+
+* The divider is 25 kohm seen from vcmo, so vcmo and its decoupling settle within 0.3 us of
+* the supply ramp. The decoupling takes the common-mode charge that the DAC reset returns.
+xrc1 vtop vcmo vss rppd w=0.5u l=92u
+xrc2 vcmo vbot vss rppd w=0.5u l=100u
 xcdec1 vcmo vss cap_cmim w=25u l=27u
 xcdec2 vcmo vss cap_cmim w=25u l=27u
 
@@ -52,4 +67,6 @@ cw4 vicm vss 3f
 cw5 vrn vss 5f
 cw6 vrp vss 5f
 cw7 vcmo vss 10f
+cw8 vtop vss 5f
+cw9 vbot vss 5f
 .ends zardi_bias
