@@ -340,14 +340,14 @@ def local_slot(j):
 
 def side(n):
     # boostn
-    bn0 = row(XS + 4.0, 3.0, [nmos("2u", "1u", 1, "vss", n["dn1"], n["dn1"]), nmos("2u", "1u", 1, "vss", n["dn2"], n["dn2"]),
-                              nmos("2u", "1u", 1, "vss", n["dn1"], n["up"]), nmos("2u", "1u", 1, "vss", n["dn2"], n["gn"])],
+    bn0 = row(XS + 4.0, 3.0, [nmos("1u", "2u", 1, "vss", n["dn1"], n["dn1"]), nmos("1u", "2u", 1, "vss", n["dn2"], n["dn2"]),
+                              nmos("1u", "2u", 1, "vss", n["dn1"], n["up"]), nmos("1u", "2u", 1, "vss", n["dn2"], n["gn"])],
               [n["dn1"], n["dn2"], n["up"], n["gn"], "vss"], [n["dn1"], n["dn2"]], span=SPAN, tap="p")
     bn1 = row(XS + 4.0, above(bn0, 3), [pmos("10u", "1u", 1, n["tail"], n["auxx"], n["dn1"]),
                                         pmos("10u", "1u", 1, n["tail"], "vrn", n["dn2"])],
               [n["dn1"], n["dn2"], n["tail"]], [n["auxx"], "vrn"], span=SPAN, tap="n", well=True)
-    bn2 = row(XS + 4.0, above(bn1, 4, 2.5), [pmos("4u", "1u", 1, "vdd", "vbp", n["tail"]), pmos("4u", "1u", 1, "vdd", n["up"], n["up"]),
-                                             pmos("4u", "1u", 1, "vdd", n["up"], n["gn"])],
+    bn2 = row(XS + 4.0, above(bn1, 4, 2.5), [pmos("4u", "1u", 1, "vdd", "vbp", n["tail"]), pmos("2u", "2u", 1, "vdd", n["up"], n["up"]),
+                                             pmos("2u", "2u", 1, "vdd", n["up"], n["gn"])],
               [n["tail"], n["up"], n["gn"], "vdd"], ["vbp", n["up"]], span=SPAN, tap="n", well=True)
     label("m2", n["auxx"], XS + 12.0, bn1["gates"][0])
     ring(XS - 1.6, bn0["bottom"] - 1.6, XS + 22.6, bn2["top"] + 1.6)
@@ -371,8 +371,8 @@ def side(n):
     # boostp
     bp0 = row(XS + 4.0, above(bn2, 6, 4.0),
               [nmos("6.4u", "2u", 1, "vss", "vbn", n["ptail"]), nmos("10u", "1u", 1, n["ptail"], n["auxy"], n["fin"]),
-               nmos("10u", "1u", 1, n["ptail"], "vrp", n["fref"]), nmos("2u", "1u", 1, "vss", n["mir"], n["mir"]),
-               nmos("2u", "1u", 1, "vss", n["mir"], n["gp"])],
+               nmos("10u", "1u", 1, n["ptail"], "vrp", n["fref"]), nmos("1u", "2u", 1, "vss", n["mir"], n["mir"]),
+               nmos("1u", "2u", 1, "vss", n["mir"], n["gp"])],
               [n["fin"], n["fref"], n["ptail"], n["mir"], n["gp"], "vss"], ["vbn", n["auxy"], "vrp", n["mir"]],
               span=SPAN, gap=0.6, tap="p")
     bp1 = row(XS + 4.0, above(bp0, 5, 2.0),
