@@ -447,9 +447,94 @@ listed in `signoff/pending` with its best figure.
 - Attempt 2: the divider on its own copies of the followers, and vrp and vrn on 1 uA
   followers. vrp no longer moved with the resistors, but it stood 77 mV higher at tt and
   195 mV higher at ss_cold than with the original bias (bias operating point alone).
-- Both were reverted. The bias needs vrp set by a replica that does not share its
-  follower with the divider, sized again over the corners with the gm_op table, and this
-  stays listed in `signoff/pending`.
+- Both were reverted at the time. The fix that stands is in "Bias at the passive
+  crossings" below: each follower feeds only its own reference pins, the divider hangs
+  between copies of the followers, and the levels are set from the gm_op table at tt,
+  ss_cold and ff_hot. The startup bench's cm_err is now at most 16 mV at every crossing
+  that was run.
+
+### Bias at the passive crossings
+
+- Symptom: the startup bench's cm_err reached 38.4 mV at ss_cold_bcs, 38.2 mV at
+  tt_cold_bcs and 25.5 mV at ff_hot_wcs against 20 (note above).
+- Cause: the vrp follower carried only what the divider left of its source, 0.12 uA at
+  tt, 28 nA at ss_cold and 0.1 nA at ss_cold_bcs (bias operating point alone, schematic).
+  vrp was therefore set by vrn plus the divider's IR drop, not by the follower, and it
+  followed the rppd corner. Its level at the three corners was an accident of that drop,
+  which is why the earlier replicas moved it so far.
+- Fix, in `ip/zardi_bias.spice`:
+  - vrp is a PMOS diode at four times a Gm source's current density (0.3/1.2 um at 1 uA)
+    against a long follower (9.6/2.4 um) on its own 0.9 uA. With both at L of at least
+    1.2 um the two Vth track, so vrp sits 27 to 57 mV above a source's vdsat below vdd.
+  - vrn is a copy of the tail-target follower, a short dense diode on it (0.3/1.2 um) and
+    a 5/1 um follower on its own 1 uA. The Vgs difference of two short devices follows the
+    input device's Vov, so the input devices keep 49 to 54 mV of vds margin at the three
+    corners, against 9 to 72 mV before.
+  - The vcmo divider hangs between copies of the two followers at twice their width. Its
+    current still follows the rppd corner, but it moves the copies' sources towards each
+    other and leaves vrp and vrn alone. The upper half is 92 um and the lower 100 um of
+    rppd, which puts vcmo about 14 mV above the midpoint, where the window of the new
+    levels is centred.
+- Levels, schematic, bias with the core at vod = 0 (`benches/gm_op.sp`):
+
+| Corner | vrp (V) | vrn (V) | xmsrc margin (mV) | xmin margin (mV) |
+|---|---|---|---|---|
+| tt | 1.007 | 0.335 | 43 | 51 |
+| ss_cold | 0.918 | 0.296 | 27 | 54 |
+| ff_hot | 1.097 | 0.385 | 57 | 49 |
+| ff_hot_low | 0.865 | 0.356 | 45 | 35 |
+| tt_bcs and tt_wcs | 1.007 | 0.335 | 43 | 51 |
+
+- Cost: the bias draws 6 uA more at tt (217 uA for bias and core in gm_op against 211),
+  about 7 uW. The swing at ff_hot_low fell from 425 mV to 410 mV, because vrp no longer
+  leaves the PMOS sources 14 mV in triode there.
+- What is left: the PMOS margin still spreads over 30 mV between ss_cold and ff_hot.
+  Followers with less spread sat 20 to 40 mV lower, which would put the sources in triode
+  at ss_cold.
+
+### Aux amplifiers' offset
+
+- Symptom: the aux amplifiers gave 2.8 LSB of the held offset's 5.3 LSB sigma, against a
+  1.5 LSB share (Held offset, above).
+- Cause: an aux offset moves its cascode source, and the branch current follows through
+  the input device's output conductance, which is large 9 mV from the saturation edge at
+  ss_cold. In zardi_boostn the diode loads and their mirrors (2/1 um, 2 um2) carry the
+  pair's current at a high gm/I, so their Vth mismatch reaches the output nearly in full.
+- Fix: the new vrn gives the input devices about 50 mV of margin at every corner (see
+  above). The internal mirrors of both aux amplifiers keep their area but go to half the
+  width and twice the length (NMOS 1/2 um, PMOS 2/2 um), which halves their gm/I and so
+  their share of the offset. The devices on the global bias lines (tails and folded
+  sources) keep L so that they still mirror vbp and vbn. The boost pairs are unchanged,
+  because a larger pair loads the sense node (droop went to -2.4 % when the N pair grew
+  four times).
+- Result: boost_pm is 61.5, 60.5 and 62.7 degrees at tt, ss_cold and ff_hot on the
+  schematic (`signoff sim signoff/zardi.toml boost_loop --corner X --schematic`), and the
+  mirrors' poles stay well above the loops' 10 to 40 MHz crossover. HELD_AUX_RESULT
+
+### Droop that grows with the swing (R25)
+
+- Symptom: on the extracted core the droop bench's slope rose from 6.07 to 6.21 mV/ns
+  over the window at tt, and the output ended 0.97 % above the line of the first 5 ns.
+- Cause: we forced the outputs of the schematic core at vcmo +/- vod/2 with 30 mV at the
+  input and read both the DC currents and the 10 MHz admittance of each output.
+  - The differential output current falls by only 0.13 % from vod = 0 to 320 mV, which
+    is ordinary output conductance and points the other way.
+  - The capacitance of the rising output falls from 3194 fF to 3072 fF between vod = 0 and
+    280 mV (outp from 0.65 to 0.79 V), while the falling output stays within 10 fF. The sum
+    of the two, which sets the differential slope while the CMFB holds the common mode,
+    falls by 1.9 %. It reads the same at 1, 10 and 100 MHz, so it is a static C(V).
+  - With the DAC's input switches open the rising output still loses 63 fF, and probes on
+    the core's own devices (both cascodes, the CMFB sense gate, the reset gate and C_int)
+    add up to +7 fF. The loss is therefore in the converter's input path: the
+    select transmission gate (60 um nmos at l = 0.3 um with its gate on vdd) loses its
+    channel as the output rises towards vdd - Vth, and the bus and sampling switches
+    behind it follow, about 127 fF in all.
+- Fix in the core: none is drawn here. The new bias and mirrors bring droop on the
+  extracted core to 0.82 % at tt, 0.13 % at ss_cold and 0.05 % at ff_hot (`signoff run
+  signoff/zardi_core.toml`), with the slope rising 2.2, 1.0 and 0.6 % over the window.
+  The stretch row needs the converter's input path to hold its capacitance over the
+  swing, for example with a pmos-heavy select gate whose channel grows as the nmos
+  channel shrinks.
 
 ## Error model
 
