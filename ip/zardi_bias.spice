@@ -54,8 +54,8 @@ xmdsink vbot ibias vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=34.
 
 * The divider is 25 kohm seen from vcmo, so vcmo and its decoupling settle within 0.3 us of
 * the supply ramp. The decoupling takes the common-mode charge that the DAC reset returns.
-xrc1 vtop vcmo vss rppd w=0.5u l=92u
-xrc2 vcmo vbot vss rppd w=0.5u l=100u
+xrc1 vtop vcmo vss rppd w=0.5u l=96u
+xrc2 vcmo vbot vss rppd w=0.5u l=96u
 xcdec1 vcmo vss cap_cmim w=25u l=27u
 xcdec2 vcmo vss cap_cmim w=25u l=27u
 

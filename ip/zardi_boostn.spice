@@ -7,6 +7,8 @@ xmin dn1 in tail tail sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=
 xmref dn2 ref tail tail sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * DIODE LOADS AND OUTPUT MIRRORS
+* Narrow and long for a low gm/I, so their Vth mismatch moves the sense node less. Longer
+* diodes would lift dn1 and dn2 into the pair's tail at ss_cold.
 xmload1 dn1 dn1 vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmload2 dn2 dn2 vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmmir1 up dn1 vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

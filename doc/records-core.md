@@ -14,39 +14,43 @@ output at one edge of its window. Devices ending in 1 drive outn, those ending i
 outp.
 
 ```
-signoff sim benches/records.toml gm_op --schematic --samples 0
+signoff sim benches/records.toml gm_op --schematic --corner X
 signoff sim benches/records.toml gm_op --schematic --corner ff_hot --at vdd=1.08
 ```
 
 | Device | vod | tt | ss_cold | ff_hot | ff_hot, 1.08 V |
 |---|---|---|---|---|---|
-| xmtail1 | 0 mV | 35 | 23 | 49 | 28 |
-| xmtail1 | 400 mV | 35 | 23 | 49 | 28 |
-| xmtail2 | 0 mV | 35 | 23 | 49 | 28 |
-| xmtail2 | 400 mV | 35 | 23 | 49 | 28 |
-| xmin1 | 0 mV | 38 | 9 | 72 | 29 |
-| xmin1 | 400 mV | 37 | 9 | 72 | 28 |
-| xmin2 | 0 mV | 38 | 9 | 72 | 29 |
-| xmin2 | 400 mV | 38 | 9 | 73 | 30 |
-| xmncas1 | 0 mV | 218 | 224 | 196 | 106 |
-| xmncas1 | 400 mV | 16 | 16 | -6 | -101 |
-| xmncas2 | 0 mV | 218 | 224 | 196 | 106 |
-| xmncas2 | 400 mV | 420 | 421 | 399 | 308 |
-| xmpcas1 | 0 mV | 203 | 201 | 186 | 161 |
-| xmpcas1 | 400 mV | 403 | 407 | 387 | 361 |
-| xmpcas2 | 0 mV | 203 | 201 | 186 | 161 |
-| xmpcas2 | 400 mV | 1 | 4 | -16 | -42 |
-| xmsrc1 | 0 mV | 48 | 61 | 47 | -14 |
-| xmsrc1 | 400 mV | 49 | 61 | 47 | -14 |
-| xmsrc2 | 0 mV | 48 | 61 | 47 | -14 |
-| xmsrc2 | 400 mV | 48 | 60 | 47 | -15 |
-| supply current (uA) | 0 | 211 | 191 | 230 | 224 |
+| xmtail1 | 0 mV | 36 | 25 | 48 | 28 |
+| xmtail1 | 400 mV | 36 | 25 | 48 | 28 |
+| xmtail2 | 0 mV | 36 | 25 | 48 | 28 |
+| xmtail2 | 400 mV | 36 | 25 | 48 | 28 |
+| xmin1 | 0 mV | 48 | 55 | 44 | 32 |
+| xmin1 | 400 mV | 48 | 54 | 44 | 31 |
+| xmin2 | 0 mV | 48 | 55 | 44 | 32 |
+| xmin2 | 400 mV | 48 | 55 | 44 | 32 |
+| xmncas1 | 0 mV | 210 | 196 | 209 | 106 |
+| xmncas1 | 400 mV | 7 | -11 | 6 | -102 |
+| xmncas2 | 0 mV | 210 | 196 | 209 | 106 |
+| xmncas2 | 400 mV | 412 | 395 | 412 | 309 |
+| xmpcas1 | 0 mV | 209 | 216 | 200 | 104 |
+| xmpcas1 | 400 mV | 410 | 419 | 401 | 305 |
+| xmpcas2 | 0 mV | 209 | 216 | 200 | 104 |
+| xmpcas2 | 400 mV | 7 | 17 | -2 | -106 |
+| xmsrc1 | 0 mV | 40 | 26 | 50 | 40 |
+| xmsrc1 | 400 mV | 40 | 26 | 50 | 40 |
+| xmsrc2 | 0 mV | 40 | 26 | 50 | 40 |
+| xmsrc2 | 400 mV | 40 | 26 | 50 | 40 |
+| supply current (uA) | 0 | 215 | 196 | 234 | 229 |
 
-The input devices now sit 9 to 73 mV inside saturation (R16), against -12 to +29 mV before
-the repairs. At the window edges the cascode on the falling side goes into triode (down to
--101 mV at ff_hot and 1.08 V), and at ff_hot, 1.08 V the PMOS sources are 14 mV short of
-saturation. The boost loops keep the gain above 55 dB through it (gm_ac, swing_mv of 425 mV
-at ff_hot_low in `doc/records-crossings.md`).
+The input devices sit 32 to 55 mV inside saturation, against 9 to 73 mV before the bias
+took vrn from its own replica (design notes, bias at the passive crossings). The PMOS
+sources sit 26 to 50 mV inside saturation, where they were 14 mV in triode at ff_hot and
+1.08 V. The window is now centred at tt, ss_cold and ff_hot: at vod = 400 mV the falling
+side's cascode and the rising side's PMOS cascode are within 17 mV of the saturation edge
+on either side. At ff_hot and 1.08 V both go about 100 mV into triode at the window edges,
+and the boost loops keep the gain above 55 dB up to 410 mV (gm_ac, swing_mv at
+ff_hot_low, `signoff sim benches/crossings.toml gm_ac --corner ff_hot_low`). The supply
+current of bias and core is 4 uA higher at tt than before (215 against 211 uA).
 
 ## Gain with and without the boost loops
 

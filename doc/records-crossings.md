@@ -56,6 +56,42 @@ every corner and crossing, as it must (R10). gm1_drop_pct misses its 1 % budget 
 ss_cold, tt_bcs, ss_cold_bcs and tt_cold_bcs, which is also listed. The droop stretch
 target of 0.5 % is missed wherever the capacitors are bcs.
 
+## After the replica bias and the aux amplifiers' mirrors
+
+The benches that the bias and the aux amplifiers bear on were run again on the commit
+that adds this section, one at a time, with
+
+```
+signoff sim signoff/zardi_core.toml droop --corner X
+signoff sim signoff/zardi.toml BENCH --corner X
+signoff sim benches/crossings.toml BENCH --corner X
+```
+
+for the three corners and the crossings in turn (extracted core, other blocks as
+schematics). A dash is a run that was not made. The table above is the earlier design.
+
+| Figure | tt | ss_cold | ff_hot | ff_hot_low | tt_wcs | tt_bcs | ss_cold_bcs | ff_hot_wcs | tt_cold_bcs |
+|---|---|---|---|---|---|---|---|---|---|
+| droop.droop_signed_pct | -0.73 | -0.29 | -0.02 | 0.38 | -0.55 | -0.99 | -1.90 | 0.12 | -1.77 |
+| droop.slope_rise_pct | 2.07 | 1.28 | 0.54 | -0.42 | 1.55 | 2.73 | 3.77 | 0.20 | 4.13 |
+| droop.held_mv | 305.5 | 293.1 | 320.4 | 318.8 | 272.6 | 345.0 | 369.7 | 254.6 | 367.5 |
+| gm_ac.gain_db | 83.5 | 85.2 | 78.4 | 78.5 | 83.6 | 83.7 | 86.6 | 78.6 | 86.1 |
+| gm_ac.swing_mv | 590 | 500 | 595 | 425 | 595 | 580 | 585 | 530 | 595 |
+| gm_ac.cm_offset_mv | -1.92 | -8.71 | -0.73 | -5.59 | -1.89 | -1.99 | 0.68 | -2.80 | 3.36 |
+| cmfb_loop.pm_deg | 60.3 | 61.1 | 57.2 | - | - | - | - | - | - |
+| boost_loop.pm_deg | 56.2 | 54.4 | 58.0 | - | - | - | - | - | - |
+| startup.cm_err_mv | - | - | - | 6.08 | - | 8.59 | 8.82 | 9.38 | 12.6 |
+| startup.aux_err_mv | - | - | - | 2.29 | - | 2.01 | 1.85 | 3.50 | 1.74 |
+| startup.branch_err_pct | - | - | - | 3.66 | - | 9.28 | 15.1 | 2.99 | 12.4 |
+| gm_lin.gm1_drop_pct | 0.91 | 0.91 | 0.88 | 0.92 | - | 1.08 | 1.28 | - | 1.22 |
+| gm_lin.gm1_us | 672 | 664 | 674 | 671 | - | 712 | 747 | - | 752 |
+
+Every locked row of these benches holds at every crossing that was run. The startup
+row's cm_err is at most 12.6 mV, where it reached 38.4 mV before. gm_ac's cm_offset_mv is
+within 9 mV everywhere, where it reached 47 mV. Droop reaches 1.90 % at ss_cold_bcs and 1.77 % at
+tt_cold_bcs against the 2 % limit (see the droop note in `design_notes.md`), and
+gm1_drop_pct still misses its 1 % budget at tt_bcs, ss_cold_bcs and tt_cold_bcs.
+
 ## Channel
 
 ```
