@@ -490,7 +490,11 @@ uncertainty of a 30-sample sigma. Of the sigma of 4.83 LSB, the aux amplifiers g
 | ff_hot | 47 | 50 | 72 | 44 |
 | ff_hot, 1.08 V | -14 | 40 | 29 | 32 |
 
-- Cost: bias and core draw 215 uA at tt in gm_op against 211 uA before, about 5 uW.
+- Cost: bias and core draw 215 uA at tt in gm_op against 211 uA before, about 5 uW. The
+  whole channel at tt reads 311.8 uW against 306 uW before, with code 188 at 8/8,
+  code_err 0.83 LSB and INL 0.86 LSB (`signoff sim signoff/zardi.toml channel --corner tt
+  --samples 0`, extracted core, run while vcmo still sat 14 mV above the divider's
+  midpoint; the currents do not depend on it).
   The swing at ff_hot_low fell from 425 mV to 410 mV, because vrp no longer leaves the
   PMOS sources 14 mV in triode there.
 - What is left: the PMOS margin still spreads over 24 mV between ss_cold and ff_hot, and
@@ -517,16 +521,22 @@ uncertainty of a 30-sample sigma. Of the sigma of 4.83 LSB, the aux amplifiers g
   the input device's output conductance, which is large 9 mV from the saturation edge at
   ss_cold. In zardi_boostn the diode loads and their mirrors (2/1 um, 2 um2) carry the
   pair's current at a high gm/I, so their Vth mismatch reaches the output nearly in full.
-- Fix: the new vrn gives the input devices about 50 mV of margin at every corner (see
-  above). The internal mirrors of both aux amplifiers keep their area but go to half the
+- Fix: the new vrn gives the input devices 44 to 55 mV of margin at the three corners
+  (see above). The internal mirrors of both aux amplifiers keep their area but go to half the
   width and twice the length (NMOS 1/2 um, PMOS 2/2 um), which halves their gm/I and so
   their share of the offset. The devices on the global bias lines (tails and folded
   sources) keep L so that they still mirror vbp and vbn. The boost pairs are unchanged,
   because a larger pair loads the sense node (droop went to -2.4 % when the N pair grew
-  four times).
-- Result: boost_pm is 61.5, 60.5 and 62.7 degrees at tt, ss_cold and ff_hot on the
-  schematic (`signoff sim signoff/zardi.toml boost_loop --corner X --schematic`), and the
-  mirrors' poles stay well above the loops' 10 to 40 MHz crossover.
+  four times). In side() of the layout script the new devices take the places of the
+  old ones, each matched pair side by side in one row as before. We did not draw them
+  common-centroid, because at 2 um2 their random mismatch is far larger than any gradient
+  over the 3 um between them.
+- Result: boost_pm is 56.2, 54.4 and 58.0 degrees at tt, ss_cold and ff_hot on the
+  extracted core (`signoff sim signoff/zardi.toml boost_loop --corner X`; 61.5, 60.5 and
+  62.7 on the schematic), against 57.0, 56.5 and 58.1 before, so the slower mirror poles
+  cost at most 2 degrees. The N loops' peak gain rose from 27 to 31 dB with the longer
+  mirrors, and gm_ac's gain from 78.5 to 83.5 dB at tt. cmfb_pm is 60.3, 61.1 and 57.2
+  degrees (`signoff sim signoff/zardi.toml cmfb_loop --corner X`).
 
 | Run | 3 sigma (LSB) | Mean (LSB) | Sigma (LSB) |
 |---|---|---|---|
@@ -553,20 +563,24 @@ uncertainty of a 30-sample sigma. Of the sigma of 4.83 LSB, the aux amplifiers g
 
 - Symptom: on the extracted core the droop bench's slope rose from 6.07 to 6.21 mV/ns
   over the window at tt, and the output ended 0.97 % above the line of the first 5 ns.
-- Cause: we forced the outputs of the schematic core at vcmo +/- vod/2 with 30 mV at the
-  input and read both the DC currents and the 10 MHz admittance of each output.
-  - The differential output current falls by only 0.13 % from vod = 0 to 320 mV, which
-    is ordinary output conductance and points the other way.
-  - The capacitance of the rising output falls from 3194 fF to 3072 fF between vod = 0 and
-    280 mV (outp from 0.65 to 0.79 V), while the falling output stays within 10 fF. The sum
-    of the two, which sets the differential slope while the CMFB holds the common mode,
-    falls by 1.9 %. It reads the same at 1, 10 and 100 MHz, so it is a static C(V).
-  - With the DAC's input switches open the rising output still loses 63 fF, and probes on
-    the core's own devices (both cascodes, the CMFB sense gate, the reset gate and C_int)
-    add up to +7 fF. The loss is therefore in the converter's input path: the
+- Cause: the out_cap bench (`benches/out_cap.sp`) holds the outputs at vcmo +/- vod/2
+  with 30 mV at the input and reads the DC output current and the 10 MHz admittance of
+  each output in steps of vod. With `signoff sim benches/records.toml out_cap --corner
+  tt` (extracted core, the design of this note):
+  - The differential output current falls by 0.05 % from vod = 0 to 240 mV, which is
+    ordinary output conductance and points the other way.
+  - The capacitance of the rising output falls from 3315 fF to 3223 fF (outp from 0.66 to
+    0.78 V), while the falling output's stays within 6 fF. The sum of the two, which sets
+    the differential slope while the CMFB holds the common mode, falls by 1.3 %. The
+    schematic reads the same (-1.34 %).
+  - In throwaway copies of the schematic the loss read the same at 1, 10 and 100 MHz, so
+    it is a static C(V). With the DAC's input switches open (dacjoin = 0) the rising
+    output still lost 63 fF of its 120 fF at 280 mV, and 0 V probes in series with the
+    core's own devices on outp (both cascodes, the CMFB sense gate, the reset gate and
+    C_int) added up to +7 fF. The loss is therefore in the converter's input path: the
     select transmission gate (60 um nmos at l = 0.3 um with its gate on vdd) loses its
     channel as the output rises towards vdd - Vth, and the bus and sampling switches
-    behind it follow, about 127 fF in all.
+    behind it follow.
 - What the core can do: the loss sets in as the rising output nears the select gate's
   cutoff, so droop follows the output common mode. We moved vcmo against the midpoint of
   the divider by making its halves unequal, with the aux amplifiers' new mirrors in place:

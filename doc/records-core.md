@@ -28,14 +28,14 @@ signoff sim benches/records.toml gm_op --schematic --corner ff_hot --at vdd=1.08
 | xmin1 | 400 mV | 48 | 54 | 44 | 31 |
 | xmin2 | 0 mV | 48 | 55 | 44 | 32 |
 | xmin2 | 400 mV | 48 | 55 | 44 | 32 |
-| xmncas1 | 0 mV | 210 | 196 | 209 | 106 |
-| xmncas1 | 400 mV | 7 | -11 | 6 | -102 |
-| xmncas2 | 0 mV | 210 | 196 | 209 | 106 |
-| xmncas2 | 400 mV | 412 | 395 | 412 | 309 |
-| xmpcas1 | 0 mV | 209 | 216 | 200 | 104 |
-| xmpcas1 | 400 mV | 410 | 419 | 401 | 305 |
-| xmpcas2 | 0 mV | 209 | 216 | 200 | 104 |
-| xmpcas2 | 400 mV | 7 | 17 | -2 | -106 |
+| xmncas1 | 0 mV | 194 | 181 | 194 | 94 |
+| xmncas1 | 400 mV | -9 | -27 | -9 | -118 |
+| xmncas2 | 0 mV | 194 | 181 | 194 | 94 |
+| xmncas2 | 400 mV | 396 | 378 | 396 | 296 |
+| xmpcas1 | 0 mV | 224 | 231 | 216 | 117 |
+| xmpcas1 | 400 mV | 425 | 436 | 416 | 317 |
+| xmpcas2 | 0 mV | 224 | 231 | 216 | 117 |
+| xmpcas2 | 400 mV | 23 | 33 | 14 | -90 |
 | xmsrc1 | 0 mV | 40 | 26 | 50 | 40 |
 | xmsrc1 | 400 mV | 40 | 26 | 50 | 40 |
 | xmsrc2 | 0 mV | 40 | 26 | 50 | 40 |
@@ -45,11 +45,13 @@ signoff sim benches/records.toml gm_op --schematic --corner ff_hot --at vdd=1.08
 The input devices sit 32 to 55 mV inside saturation, against 9 to 73 mV before the bias
 took vrn from its own replica (design notes, bias at the passive crossings). The PMOS
 sources sit 26 to 50 mV inside saturation, where they were 14 mV in triode at ff_hot and
-1.08 V. The window is now centred at tt, ss_cold and ff_hot: at vod = 400 mV the falling
-side's cascode and the rising side's PMOS cascode are within 17 mV of the saturation edge
-on either side. At ff_hot and 1.08 V both go about 100 mV into triode at the window edges,
-and the boost loops keep the gain above 55 dB up to 410 mV (gm_ac, swing_mv at
-ff_hot_low, `signoff sim benches/crossings.toml gm_ac --corner ff_hot_low`). The supply
+1.08 V. vcmo sits about 15 mV below the centre of the window: at vod = 400 mV the
+falling side's NMOS cascode is 9 to 27 mV in triode at the three corners while the rising
+side's PMOS cascode keeps 14 to 33 mV. vcmo is kept there because droop grows with the
+output's level (design notes, droop that grows with the swing). At ff_hot and 1.08 V both
+cascodes go about 100 mV into triode at the window edges, and the boost loops keep the
+gain above 55 dB up to 425 mV (gm_ac, swing_mv at ff_hot_low, `signoff sim
+benches/crossings.toml gm_ac --corner ff_hot_low`). The supply
 current of bias and core is 4 uA higher at tt than before (215 against 211 uA).
 
 ## Gain with and without the boost loops
