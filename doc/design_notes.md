@@ -67,7 +67,7 @@ pulse read 1.42 LSB off at tt on the schematic.
   largest errors fall on codes 113 and 85, which have bit 6 set and bit 7 clear.
 - gm1 falls at most 0.92 % at 60 mV peak at the three corners and ff_hot_low, but up to
   1.28 % at the crossings with bcs rppd (gm_lin, extracted core, see the bias note below).
-- The held offset row is met with 0.25 LSB to spare, and the aux amplifiers' share is
+- The held offset row is met with 0.27 LSB to spare, and the aux amplifiers' share is
   2.26 LSB sigma against 1.5 (see the note on the aux amplifiers' offset below).
 - Droop reads 0.73 % at tt on the extracted core against the 0.5 % stretch row, from a
   capacitance of the rising output that falls with its level (see the droop note below).
@@ -406,12 +406,12 @@ schematic and 18.4 LSB extracted.
 | 4 | charge dummies on the input short | 13.7 (schematic), 18.4 (extracted) | yes |
 | - | C_int units 15.9 um for full scale | 17.7 (extracted, mean -1.8, sigma 5.3) | yes |
 | 5 | vrp and vrn from their own replicas, input devices 48 mV from the saturation edge at tt | 19.7 (extracted, mean -1.8, sigma 5.98) | yes, for the crossings |
-| 6 | aux amplifiers' internal mirrors at half the width and twice the length | 14.75 (extracted, mean -0.27, sigma 4.83) | yes |
+| 6 | aux amplifiers' internal mirrors at half the width and twice the length | 14.73 (extracted, mean -0.27, sigma 4.82) | yes |
 
 The row marked - is `signoff sim signoff/zardi.toml held_offset --corner tt` on the
 commit that added it, and attempts 5 and 6 are described in "Aux amplifiers' offset"
-below. After attempt 6 the row is met at tt with 0.25 LSB to spare, which is inside the
-uncertainty of a 30-sample sigma. Of the sigma of 4.83 LSB, the aux amplifiers give
+below. After attempt 6 the row is met at tt with 0.27 LSB to spare, which is inside the
+uncertainty of a 30-sample sigma. Of the sigma of 4.82 LSB, the aux amplifiers give
 2.26 LSB (schematic split), so the tails and the input pair remain the larger shares.
 
 ### Converter offset (R15)
@@ -453,8 +453,8 @@ uncertainty of a 30-sample sigma. Of the sigma of 4.83 LSB, the aux amplifiers g
 - Both were reverted at the time. The fix that stands is in "Bias at the passive
   crossings" below: each follower feeds only its own reference pins, the divider hangs
   between copies of the followers, and the levels are set from the gm_op table at tt,
-  ss_cold and ff_hot. The startup bench's cm_err is now at most 16 mV at every crossing
-  that was run.
+  ss_cold and ff_hot. The startup bench's cm_err is now at most 14.9 mV at the three
+  corners and 12.6 mV at the six crossings (`doc/records-crossings.md`).
 
 ### Bias at the passive crossings
 
@@ -543,6 +543,7 @@ uncertainty of a 30-sample sigma. Of the sigma of 4.83 LSB, the aux amplifiers g
 | before, extracted core | -17.7 | -1.8 | 5.3 |
 | new bias, old mirrors, extracted core | -19.7 | -1.8 | 5.98 |
 | new bias and mirrors, extracted core | -14.75 | -0.27 | 4.83 |
+| the same with vcmo back at the divider's midpoint, extracted core | -14.73 | -0.27 | 4.82 |
 | new bias and mirrors, mismatch on both aux amplifiers only, schematic | -6.87 | 0.0 | 2.26 |
 | the same, zardi_boostn only | -5.77 | -0.08 | 1.89 |
 | the same, zardi_boostp only | 2.32 | 0.02 | 0.74 |
@@ -550,13 +551,14 @@ uncertainty of a 30-sample sigma. Of the sigma of 4.83 LSB, the aux amplifiers g
 - The extracted rows are `signoff sim signoff/zardi.toml held_offset --corner tt --samples
   30 -j 2`. The split rows ran the same command with `--schematic` on a copy of the
   project in which every device outside the named amplifiers carries mm_ok=0, so that
-  only their mismatch is drawn.
+  only their mismatch is drawn. The runs of the new bias were made with vcmo 14 mV
+  above the divider's midpoint (see the droop note), except the one that says otherwise.
 - The new bias alone made the row worse: the PMOS sources lost 8 mV of margin at tt, so
   the P amplifiers' offset reached the branch current more strongly, and the input
   devices' 10 mV gain did not make up for it. The mirrors brought the row inside 15 LSB.
 - What is left: the aux share is 2.26 LSB against 1.5, and zardi_boostn gives most of it.
   Its diode loads cannot be made longer, because their Vgs would reach the pair's tail
-  and take the pair out of saturation at ss_cold. The row's margin (0.25 LSB) is inside
+  and take the pair out of saturation at ss_cold. The row's margin (0.27 LSB) is inside
   the 13 % uncertainty of a 30-sample sigma.
 
 ### Droop that grows with the swing (R25)

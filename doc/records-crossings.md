@@ -80,14 +80,14 @@ schematics). A dash is a run that was not made. The table above is the earlier d
 | gm_ac.cm_offset_mv | -1.92 | -8.71 | -0.73 | -5.59 | -1.89 | -1.99 | 0.68 | -2.80 | 3.36 |
 | cmfb_loop.pm_deg | 60.3 | 61.1 | 57.2 | - | - | - | - | - | - |
 | boost_loop.pm_deg | 56.2 | 54.4 | 58.0 | - | - | - | - | - | - |
-| startup.cm_err_mv | - | - | - | 6.08 | - | 8.59 | 8.82 | 9.38 | 12.6 |
-| startup.aux_err_mv | - | - | - | 2.29 | - | 2.01 | 1.85 | 3.50 | 1.74 |
-| startup.branch_err_pct | - | - | - | 3.66 | - | 9.28 | 15.1 | 2.99 | 12.4 |
+| startup.cm_err_mv | 7.98 | 1.34 | 14.9 | 6.08 | 7.47 | 8.59 | 8.82 | 9.38 | 12.6 |
+| startup.aux_err_mv | 2.04 | 3.60 | 4.38 | 2.29 | 2.06 | 2.01 | 1.85 | 3.50 | 1.74 |
+| startup.branch_err_pct | 9.21 | 15.7 | 2.62 | 3.66 | 9.17 | 9.28 | 15.1 | 2.99 | 12.4 |
 | gm_lin.gm1_drop_pct | 0.91 | 0.91 | 0.88 | 0.92 | - | 1.08 | 1.28 | - | 1.22 |
 | gm_lin.gm1_us | 672 | 664 | 674 | 671 | - | 712 | 747 | - | 752 |
 
 Every locked row of these benches holds at every crossing that was run. The startup
-row's cm_err is at most 12.6 mV, where it reached 38.4 mV before. gm_ac's cm_offset_mv is
+row's cm_err is at most 14.9 mV (ff_hot), where it reached 38.4 mV before. gm_ac's cm_offset_mv is
 within 9 mV everywhere, where it reached 47 mV. Droop reaches 1.90 % at ss_cold_bcs and 1.77 % at
 tt_cold_bcs against the 2 % limit (see the droop note in `design_notes.md`), and
 gm1_drop_pct still misses its 1 % budget at tt_bcs, ss_cold_bcs and tt_cold_bcs.
