@@ -547,6 +547,7 @@ uncertainty of a 30-sample sigma. Of the sigma of 4.82 LSB, the aux amplifiers g
 | new bias and mirrors, mismatch on both aux amplifiers only, schematic | -6.87 | 0.0 | 2.26 |
 | the same, zardi_boostn only | -5.77 | -0.08 | 1.89 |
 | the same, zardi_boostp only | 2.32 | 0.02 | 0.74 |
+| the same, zardi_boostn's mirrors only (pair without mismatch), vcmo at the midpoint | 5.20 | 0.24 | 1.65 |
 
 - The extracted rows are `signoff sim signoff/zardi.toml held_offset --corner tt --samples
   30 -j 2`. The split rows ran the same command with `--schematic` on a copy of the
@@ -556,9 +557,12 @@ uncertainty of a 30-sample sigma. Of the sigma of 4.82 LSB, the aux amplifiers g
 - The new bias alone made the row worse: the PMOS sources lost 8 mV of margin at tt, so
   the P amplifiers' offset reached the branch current more strongly, and the input
   devices' 10 mV gain did not make up for it. The mirrors brought the row inside 15 LSB.
-- What is left: the aux share is 2.26 LSB against 1.5, and zardi_boostn gives most of it.
-  Its diode loads cannot be made longer, because their Vgs would reach the pair's tail
-  and take the pair out of saturation at ss_cold. The row's margin (0.27 LSB) is inside
+- What is left: the aux share is 2.26 LSB against 1.5, and zardi_boostn's mirrors give
+  most of it (1.65 of its 1.89 LSB). Its diode loads cannot be made longer, because their
+  Vgs would reach the pair's tail and take the pair out of saturation at ss_cold, and its
+  PMOS mirror already leaves the NMOS mirror below it about 0.3 V at ss_cold. The lever
+  that remains is vrn: each mV of input-device margin lowers the gds that carries the
+  offset, but costs a mV of the falling side's swing, which is 425 mV at ff_hot_low. The row's margin (0.27 LSB) is inside
   the 13 % uncertainty of a 30-sample sigma.
 
 ### Droop that grows with the swing (R25)
