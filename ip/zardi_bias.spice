@@ -25,9 +25,9 @@ xmisrc vicm vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xmirep vicm vicm stail vss sg13_lv_nmos w=2.67u l=0.7u ng=1 as=0.908p ad=0.908p ps=6.02u pd=6.02u ; input device at 1/75 scale
 
 * NMOS REGULATION POINT
-* vrn sits a strong-inversion Vgs difference above a copy of the tail target, which follows
-* the input device's Vov, so the input devices keep about 50 mV of vds margin at every corner.
-* Both devices are short, so their Vth track, and the follower sees no resistor.
+* vrn sits one Vgs difference (a dense diode against a wider follower) above a copy of the
+* tail target. The difference follows the input device's Vov, so the input devices keep 44 to
+* 55 mV of vds margin over the corners. Both devices are short, so their Vth track.
 xmnlevel vdd tgate nbase vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; copy of xmtfollow
 xmnbase nbase ibias vss vss sg13_lv_nmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.76u pd=7.76u ; 2 uA, half from the diode
 xmnsrc ngate vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -36,8 +36,9 @@ xmnfollow vdd ngate vrn vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68
 xmnsink vrn ibias vss vss sg13_lv_nmos w=1.6u l=2u ng=1 as=0.544p ad=0.544p ps=4.56u pd=4.56u ; 1 uA
 
 * PMOS REGULATION POINT
-* A dense diode against a long follower in moderate inversion leaves vrp about Vdsat + 30 mV
-* of a Gm source below vdd. Only the follower's own current flows in it.
+* A diode at four times a Gm source's density against a long follower in moderate inversion
+* keeps the sources 26 to 50 mV above their Vdsat over the corners. Only the follower's own
+* current flows in it, so vrp does not follow the rppd corner.
 xmpsnk pgate ibias vss vss sg13_lv_nmos w=1.6u l=2u ng=1 as=0.544p ad=0.544p ps=4.56u pd=4.56u ; 1 uA
 xmpdio pgate pgate vdd vdd sg13_lv_pmos w=0.3u l=1.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmpfollow vss pgate vrp vrp sg13_lv_pmos w=9.6u l=2.4u ng=2 as=2.448p ad=1.632p ps=16.56u pd=8.28u
