@@ -412,7 +412,8 @@ The row marked - is `signoff sim signoff/zardi.toml held_offset --corner tt` on 
 commit that added it, and attempts 5 and 6 are described in "Aux amplifiers' offset"
 below. After attempt 6 the row is met at tt with 0.27 LSB to spare, which is inside the
 uncertainty of a 30-sample sigma. Of the sigma of 4.82 LSB, the aux amplifiers give
-2.26 LSB (schematic split), so the tails and the input pair remain the larger shares.
+2.26 LSB (schematic split), which leaves about 4.3 LSB in root sum square to the rest
+(the older split gave 2.3 LSB to the tails and 2.0 LSB to the input pair).
 
 ### Converter offset (R15)
 
