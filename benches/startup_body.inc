@@ -99,10 +99,21 @@ if abs(abs(ipb) - idesign) > brerr
 end
 let brerr = 100 * brerr / idesign
 
+* BRANCH CURRENTS AGAINST THE BENCH REFERENCE TIMES THE MIRROR RATIO
+* The signed error of the worse branch, so that a low and a high branch read apart.
+let imirror = 7.5 * 10e-6
+let brcura = 100 * (abs(ipa) - imirror) / imirror
+let brcurb = 100 * (abs(ipb) - imirror) / imirror
+let brcur = brcura
+if abs(brcurb) > abs(brcura)
+  let brcur = brcurb
+end
+
 let cmerr = 1000 * abs((vop + von) / 2 - vcm)
 echo "vcmo_v = $&vcm"
 echo "aux_err_mv = $&auxerr"
 echo "branch_err_pct = $&brerr"
+echo "branch_current_pct = $&brcur"
 if auxerr <= 50
   if brerr <= 20
     echo "cm_err_mv = $&cmerr"

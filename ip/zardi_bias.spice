@@ -1,16 +1,19 @@
 .subckt zardi_bias ibias vicm vrn vrp vcmo vbp vbpc vdd vss
 
 * NMOS REFERENCE
-* The bench current sets every NMOS sink through this diode (0.625 uA/um at l = 2 um, long for a small vds sensitivity).
-xmref ibias ibias vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=34.72u pd=17.52u
+* The reference is a Gm tail side at 1/7.5 scale. Its drain is held at the tails' own vds by
+* a copy of the input device at the same scale with its gate on vicm, so the tails carry
+* 7.5 x ibias although they sit close to the triode edge.
+xmref rdrain ibias vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=34.72u pd=17.52u
+xmrcas ibias vicm rdrain vss sg13_lv_nmos w=40u l=0.7u ng=4 as=10p ad=7.6p ps=62u pd=41.52u ; input device fingers at 1.5 x its density, for vds at ff_hot
 
 * PMOS REFERENCE
-xmpsink vbp ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; 2.5 uA
+xmpsink vbp ibias vss vss sg13_lv_nmos w=3.76u l=2u ng=1 as=1.28p ad=1.28p ps=8.88u pd=8.88u ; 2.4 uA
 xmpdiode vbp vbp vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 * FOLD CASCODE BIAS
 * The narrow upper device runs in triode and leaves the stacked diode about one Vdsat below vdd.
-xmcsink vbpc ibias vss vss sg13_lv_nmos w=1.6u l=2u ng=1 as=0.544p ad=0.544p ps=4.56u pd=4.56u ; 1 uA
+xmcsink vbpc ibias vss vss sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=4.36u pd=4.36u ; 0.76 uA
 xmctop ctop vbpc vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmcdiode vbpc vbpc ctop vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -20,7 +23,7 @@ xmcdiode vbpc vbpc ctop vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2
 xmtsrc tgate vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 uA
 xmtdiode tgate tgate vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmtfollow vdd tgate stail vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xmtsink stail ibias vss vss sg13_lv_nmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.76u pd=7.76u ; 2 uA, half from the replica
+xmtsink stail ibias vss vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=7.36u pd=7.36u ; 1.3 uA, most of it from the replica
 xmisrc vicm vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 uA
 xmirep vicm vicm stail vss sg13_lv_nmos w=2.67u l=0.7u ng=1 as=0.908p ad=0.908p ps=6.02u pd=6.02u ; input device at 1/75 scale
 
@@ -28,10 +31,10 @@ xmirep vicm vicm stail vss sg13_lv_nmos w=2.67u l=0.7u ng=1 as=0.908p ad=0.908p 
 xmnsrc ngate vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmndiode ngate ngate vss vss sg13_lv_nmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmnfollow vdd ngate vrn vss sg13_lv_nmos w=32u l=1u ng=8 as=7.6p ad=6.08p ps=43.8u pd=34.1u
-xmnsink vrn ibias vss vss sg13_lv_nmos w=12.8u l=2u ng=2 as=3.39p ad=2.43p ps=27.8u pd=13.9u ; 8 uA, 7 uA of it from the divider
+xmnsink vrn ibias vss vss sg13_lv_nmos w=12u l=2u ng=2 as=3.18p ad=2.28p ps=25.06u pd=12.76u ; 7.5 uA, 7 uA of it from the divider
 
 * PMOS REGULATION POINT
-xmpsnk pgate ibias vss vss sg13_lv_nmos w=1.6u l=2u ng=1 as=0.544p ad=0.544p ps=4.56u pd=4.56u
+xmpsnk pgate ibias vss vss sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=4.36u pd=4.36u
 xmpdio pgate pgate vdd vdd sg13_lv_pmos w=1u l=1.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpfollow vss pgate vrp vrp sg13_lv_pmos w=6u l=1u ng=2 as=1.59p ad=1.14p ps=14.12u pd=6.76u
 xmpsrc vrp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.12p ad=1.52p ps=17.1u pd=8.76u ; 8 uA, 7 uA of it into the divider

@@ -12,15 +12,15 @@ xmholddp inp holdb inp vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.1p ad=1.9p ps=20
 xmholddn inn holdb inn vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.1p ad=1.9p ps=20.62u pd=10.38u
 
 * SPLIT TAILS AND DEGENERATION
-* Four units a side, placed interdigitated with the other side's.
-xmtail1a sa vbn vss vss sg13_lv_nmos w=30u l=2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u ; 75 uA a side in 16 fingers
-xmtail1b sa vbn vss vss sg13_lv_nmos w=30u l=2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u
-xmtail1c sa vbn vss vss sg13_lv_nmos w=30u l=2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u
-xmtail1d sa vbn vss vss sg13_lv_nmos w=30u l=2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u
-xmtail2a sb vbn vss vss sg13_lv_nmos w=30u l=2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u
-xmtail2b sb vbn vss vss sg13_lv_nmos w=30u l=2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u
-xmtail2c sb vbn vss vss sg13_lv_nmos w=30u l=2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u
-xmtail2d sb vbn vss vss sg13_lv_nmos w=30u l=2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u
+* Three units a side in a common-centroid pair of rows. The fingers are 8 um wide, exactly
+* as in the reference of zardi_bias, because the kit's current per um moves by 1 to 3 %
+* between 7.5 um and 8 um fingers.
+xmtail1a sa vbn vss vss sg13_lv_nmos w=40u l=2u ng=5 as=8.56p ad=8.56p ps=50.14u pd=50.14u ; 75 uA a side in 15 fingers
+xmtail1b sa vbn vss vss sg13_lv_nmos w=40u l=2u ng=5 as=8.56p ad=8.56p ps=50.14u pd=50.14u
+xmtail1c sa vbn vss vss sg13_lv_nmos w=40u l=2u ng=5 as=8.56p ad=8.56p ps=50.14u pd=50.14u
+xmtail2a sb vbn vss vss sg13_lv_nmos w=40u l=2u ng=5 as=8.56p ad=8.56p ps=50.14u pd=50.14u
+xmtail2b sb vbn vss vss sg13_lv_nmos w=40u l=2u ng=5 as=8.56p ad=8.56p ps=50.14u pd=50.14u
+xmtail2c sb vbn vss vss sg13_lv_nmos w=40u l=2u ng=5 as=8.56p ad=8.56p ps=50.14u pd=50.14u
 xrdeg sa sb vss rppd w=1u l=6u
 
 * INPUT PAIR
@@ -44,14 +44,16 @@ xmpcas2 outp gpb yb vdd sg13_lv_pmos w=110u l=0.35u ng=22 as=22.1p ad=20.9p ps=1
 
 * PMOS SOURCES UNDER CMFB CONTROL
 * Each branch has its own supply pin, so a testbench reads its current there. Four units
-* a side at 7.27 x the CMFB load source, interdigitated like the tails. The long channel
-* lowers gm/I for a small current mismatch at the same area.
-xmsrc1a ya vsrc vdd_a vdd sg13_lv_pmos w=30u l=1.2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u
-xmsrc1b ya vsrc vdd_a vdd sg13_lv_pmos w=30u l=1.2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u
-xmsrc1c ya vsrc vdd_a vdd sg13_lv_pmos w=30u l=1.2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u
-xmsrc1d ya vsrc vdd_a vdd sg13_lv_pmos w=30u l=1.2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u
-xmsrc2a yb vsrc vdd_b vdd sg13_lv_pmos w=30u l=1.2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u
-xmsrc2b yb vsrc vdd_b vdd sg13_lv_pmos w=30u l=1.2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u
-xmsrc2c yb vsrc vdd_b vdd sg13_lv_pmos w=30u l=1.2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u
-xmsrc2d yb vsrc vdd_b vdd sg13_lv_pmos w=30u l=1.2u ng=4 as=7.5p ad=5.7p ps=47u pd=31.52u
+* a side at 7.37 x the CMFB load source, interdigitated like the tails. The long channel
+* lowers gm/I for a small current mismatch at the same area. The ratio is 1.3 % above the
+* CMFB mirror's 7.27 because the tails' matched reference raised the branch current more
+* than the CMFB tails' current, and it centres the start-up CM error over the corners.
+xmsrc1a ya vsrc vdd_a vdd sg13_lv_pmos w=30.4u l=1.2u ng=4 as=7.6p ad=5.78p ps=47.6u pd=31.92u
+xmsrc1b ya vsrc vdd_a vdd sg13_lv_pmos w=30.4u l=1.2u ng=4 as=7.6p ad=5.78p ps=47.6u pd=31.92u
+xmsrc1c ya vsrc vdd_a vdd sg13_lv_pmos w=30.4u l=1.2u ng=4 as=7.6p ad=5.78p ps=47.6u pd=31.92u
+xmsrc1d ya vsrc vdd_a vdd sg13_lv_pmos w=30.4u l=1.2u ng=4 as=7.6p ad=5.78p ps=47.6u pd=31.92u
+xmsrc2a yb vsrc vdd_b vdd sg13_lv_pmos w=30.4u l=1.2u ng=4 as=7.6p ad=5.78p ps=47.6u pd=31.92u
+xmsrc2b yb vsrc vdd_b vdd sg13_lv_pmos w=30.4u l=1.2u ng=4 as=7.6p ad=5.78p ps=47.6u pd=31.92u
+xmsrc2c yb vsrc vdd_b vdd sg13_lv_pmos w=30.4u l=1.2u ng=4 as=7.6p ad=5.78p ps=47.6u pd=31.92u
+xmsrc2d yb vsrc vdd_b vdd sg13_lv_pmos w=30.4u l=1.2u ng=4 as=7.6p ad=5.78p ps=47.6u pd=31.92u
 .ends zardi_gm_stack

@@ -241,12 +241,14 @@ for head, net, xd in ((heads[0], "sa", -5.0), (heads[1], "sb", 5.0)):
     hwire("m2", net, rdeg_y, min(xd, head.center().x) - 0.3, max(xd, head.center().x) + 0.3)
 
 # CENTRE: SPLIT TAILS
-tail_a = nmos("30u", "2u", 4, "vss", "vbn", "sa")
-tail_b = nmos("30u", "2u", 4, "vss", "vbn", "sb")
-tail_dummy = nmos("30u", "2u", 4, "vss", "vss", "vss")
+# Fifteen fingers a side, so the units are three a side in two mirrored rows. Each side's
+# centroid is on the centre line, and the two sides' centroids are a third of a row apart.
+tail_a = nmos("40u", "2u", 5, "vss", "vbn", "sa")
+tail_b = nmos("40u", "2u", 5, "vss", "vbn", "sb")
+tail_dummy = nmos("40u", "2u", 5, "vss", "vss", "vss")
 y = above(hold, 3)
-t0 = row(-31.46, y, [tail_dummy, tail_a, tail_b, tail_b, tail_a, tail_dummy], ["sa", "sb", "vss"], ["vbn"], tap="p")
-t1 = row(-31.46, above(t0, 3), [tail_dummy, tail_b, tail_a, tail_a, tail_b, tail_dummy], ["sb", "sa", "vss"], ["vbn"], tap="p")
+t0 = row(-32.1, y, [tail_dummy, tail_a, tail_b, tail_a, tail_dummy], ["sa", "sb", "vss"], ["vbn"], tap="p")
+t1 = row(-32.1, above(t0, 3), [tail_dummy, tail_b, tail_a, tail_b, tail_dummy], ["sb", "sa", "vss"], ["vbn"], tap="p")
 
 # CENTRE: INPUT PAIR
 in_a = nmos("50u", "0.7u", 5, "sa", "inp", "xa")
@@ -277,9 +279,9 @@ label("m2", "ya", -12.0, p_row["sd"][2])
 label("m2", "yb", 12.0, p_row["sd"][2])
 
 # CENTRE: PMOS SOURCES
-src_a = pmos("30u", "1.2u", 4, "vdd_a", "vsrc", "ya")
-src_b = pmos("30u", "1.2u", 4, "vdd_b", "vsrc", "yb")
-src_dummy = pmos("30u", "1.2u", 4, "vdd", "vdd", "vdd")
+src_a = pmos("30.4u", "1.2u", 4, "vdd_a", "vsrc", "ya")
+src_b = pmos("30.4u", "1.2u", 4, "vdd_b", "vsrc", "yb")
+src_dummy = pmos("30.4u", "1.2u", 4, "vdd", "vdd", "vdd")
 s0 = row(-21.86, above(p_row, 5), [src_dummy, src_a, src_b, src_b, src_a, src_dummy], ["ya", "yb", "vdd_a", "vdd_b", "vdd"], ["vsrc"],
          tap="n", well=True)
 s1 = row(-21.86, above(s0, 5), [src_dummy, src_b, src_a, src_a, src_b, src_dummy], ["yb", "ya", "vdd_b", "vdd_a", "vdd"], ["vsrc"],
