@@ -2,14 +2,14 @@
 
 * INTEGRATION CAPACITORS
 * Four units a side, placed interdigitated in one array with a ring of dummy units.
-xcp1 outp vss cap_cmim w=15.9u l=15.9u
-xcp2 outp vss cap_cmim w=15.9u l=15.9u
-xcp3 outp vss cap_cmim w=15.9u l=15.9u
-xcp4 outp vss cap_cmim w=15.9u l=15.9u
-xcn1 outn vss cap_cmim w=15.9u l=15.9u
-xcn2 outn vss cap_cmim w=15.9u l=15.9u
-xcn3 outn vss cap_cmim w=15.9u l=15.9u
-xcn4 outn vss cap_cmim w=15.9u l=15.9u
+xcp1 outp vss cap_cmim w=16.4u l=16.4u
+xcp2 outp vss cap_cmim w=16.4u l=16.4u
+xcp3 outp vss cap_cmim w=16.4u l=16.4u
+xcp4 outp vss cap_cmim w=16.4u l=16.4u
+xcn1 outn vss cap_cmim w=16.4u l=16.4u
+xcn2 outn vss cap_cmim w=16.4u l=16.4u
+xcn3 outn vss cap_cmim w=16.4u l=16.4u
+xcn4 outn vss cap_cmim w=16.4u l=16.4u
 
 * DIFFERENTIAL RESET GATE
 * The gate shorts outp to outn and leaves the common mode to the CMFB loop. The inputs are

@@ -1,6 +1,6 @@
 import pya
 
-C_UNIT = 15.9  # integration capacitor unit side, um
+C_UNIT = 16.4  # integration capacitor unit side, um
 CAP_PITCH = C_UNIT + 2.0  # row pitch of the array
 
 GRID = 0.005
