@@ -6,6 +6,82 @@ the schematic (`benches/records.toml`, `--schematic`) and was made again on the 
 the second stage. The other tables below it date from the first stage, before the core was
 drawn, and the crossings of the present design are in `records-crossings.md`.
 
+## Branch current and bias sinks
+
+```
+signoff sim benches/records.toml bias_op --schematic --corner CORNER
+signoff sim signoff/zardi.toml startup --corner CORNER
+```
+
+bias_op holds the core in reset with zero input and reads the bias and the Gm branches
+at the operating point, on the schematic, because it reads device currents in the core.
+The first column of each corner is the parent of the matched-vds reference (commit
+af6b115), the second the present design. The branch currents are read at the core's
+branch supply pins.
+
+| Quantity | tt, before | tt | ss_cold, before | ss_cold | ff_hot, before | ff_hot |
+|---|---|---|---|---|---|---|
+| Gm branch (uA), 75 by design | 68.43 | 74.45 | 63.38 | 74.09 | 73.64 | 76.15 |
+| xmref vds (mV) | 271.5 | 175.7 | 333.9 | 148.8 | 203.0 | 179.6 |
+| tail vds (mV) | 169.2 | 165.2 | 137.3 | 133.5 | 207.7 | 203.9 |
+| tail vds - vdsat (mV) | 35.1 | 29.1 | 22.6 | 15.6 | 49.3 | 44.5 |
+| xmpsink (uA) | 2.399 | 2.353 | 2.040 | 2.127 | 2.726 | 2.571 |
+| xmcsink (uA) | 0.761 | 0.755 | 0.578 | 0.612 | 0.945 | 0.899 |
+| xmtsink (uA) | 1.319 | 1.297 | 1.115 | 1.175 | 1.531 | 1.440 |
+| xmnsink (uA) | 7.531 | 7.335 | 6.775 | 7.012 | 8.285 | 7.774 |
+| xmpsnk (uA) | 0.779 | 0.772 | 0.593 | 0.628 | 0.962 | 0.915 |
+| boostp tail (uA) | 4.504 | 4.759 | 4.029 | 4.579 | 4.886 | 4.936 |
+| CMFB tail (uA) | 4.555 | 4.819 | 4.138 | 4.638 | 4.934 | 4.995 |
+| vicm (V) | 0.420 | 0.418 | 0.464 | 0.465 | 0.374 | 0.370 |
+| vrn (V) | 0.321 | 0.324 | 0.248 | 0.250 | 0.410 | 0.421 |
+| vrp (V) | 1.002 | 0.996 | 0.885 | 0.904 | 1.107 | 1.091 |
+| vcmo (V) | 0.661 | 0.660 | 0.566 | 0.577 | 0.758 | 0.756 |
+| CM offset in reset (mV) | +2.0 | -8.1 | +5.4 | -27.6 | -1.5 | -2.2 |
+| supply of bias and core (uA) | 210.6 | 222.9 | 191.2 | 216.4 | 229.8 | 232.2 |
+
+The startup bench reads the branches on the extracted core at the end of the first
+window, 1.1 us after the supply ramp. The tt column ran with the C_int units at 15.9 um,
+the other two with the present 16.4 um.
+
+| Startup, extracted core | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| branch_current_pct | -1.14 | -1.62 | +1.02 |
+| cm_err_mv | 3.3 | 14.7 | 11.7 |
+| aux_err_mv | 4.0 | 2.0 | 10.3 |
+
+## Held-offset split
+
+```
+python3 benches/held_offset_split.py build/runs/ho30/spec/held_offset/tt_sample_1/cells.spice GROUP build/split/GROUP
+signoff sim build/split/GROUP/split.toml held_offset --corner tt --samples 10 -j 1
+signoff sim signoff/zardi.toml held_offset --corner tt --samples 30 -j 1
+```
+
+Mismatch on one group at a time, 10 samples a group, on the extracted core of the matched
+tail reference with the C_int units at 15.9 um (attempt 8 of the design notes). The last
+line is all groups at once over 30 samples on the same netlist. With every group off,
+two samples read the same -0.0019 LSB, so the copy's switch removes every draw.
+
+| Group | Devices with mismatch | Sigma (LSB) | Mean (LSB) | Budget (LSB) |
+|---|---|---|---|---|
+| Input pair | 40 fingers | 4.72 | +0.71 | 2.0 |
+| Tails | 30 fingers | 2.47 | +0.88 | 1.0 |
+| Aux amplifiers and their mirrors, with the N compensation capacitors | 38 | 2.21 | +0.31 | 1.5 |
+| PMOS sources | 32 fingers | 1.97 | -1.05 | 1.4 |
+| NMOS and PMOS cascodes | 66 fingers | 0.02 | | |
+| Input short and its dummies | 8 | 0.01 | | |
+| Integration capacitors | 8 | SPCAP | | |
+| Degeneration resistor | 1 | below 0.001 | | |
+| Reset gate | 24 | below 0.001 | | |
+| CMFB | 30 | below 0.001 | | |
+| Bias (zardi_bias) | 25 | below 0.001 | | |
+| DAC (zardi_dac) | 632 | below 0.001 | | |
+| Root sum square | | 6.09 | | 3.4 |
+| All groups at once, 30 samples | | 5.51 | -1.16 | 3.9 |
+
+The present design (C_int units 16.4 um) reads 17.49 LSB by the row's statistic, mean
++1.06 and sigma 5.48 LSB over the same 30 seeds.
+
 ## Gm stack operating point
 
 Margin is |vds| - |vdsat| in mV of every device of the Gm stack (vdsat is the model's
@@ -20,33 +96,34 @@ signoff sim benches/records.toml gm_op --schematic --corner ff_hot --at vdd=1.08
 
 | Device | vod | tt | ss_cold | ff_hot | ff_hot, 1.08 V |
 |---|---|---|---|---|---|
-| xmtail1 | 0 mV | 35 | 23 | 49 | 28 |
-| xmtail1 | 400 mV | 35 | 23 | 49 | 28 |
-| xmtail2 | 0 mV | 35 | 23 | 49 | 28 |
-| xmtail2 | 400 mV | 35 | 23 | 49 | 28 |
-| xmin1 | 0 mV | 38 | 9 | 72 | 29 |
-| xmin1 | 400 mV | 37 | 9 | 72 | 28 |
-| xmin2 | 0 mV | 38 | 9 | 72 | 29 |
-| xmin2 | 400 mV | 38 | 9 | 73 | 30 |
-| xmncas1 | 0 mV | 218 | 224 | 196 | 106 |
-| xmncas1 | 400 mV | 16 | 16 | -6 | -101 |
-| xmncas2 | 0 mV | 218 | 224 | 196 | 106 |
-| xmncas2 | 400 mV | 420 | 421 | 399 | 308 |
-| xmpcas1 | 0 mV | 203 | 201 | 186 | 161 |
-| xmpcas1 | 400 mV | 403 | 407 | 387 | 361 |
-| xmpcas2 | 0 mV | 203 | 201 | 186 | 161 |
-| xmpcas2 | 400 mV | 1 | 4 | -16 | -42 |
-| xmsrc1 | 0 mV | 48 | 61 | 47 | -14 |
-| xmsrc1 | 400 mV | 49 | 61 | 47 | -14 |
-| xmsrc2 | 0 mV | 48 | 61 | 47 | -14 |
-| xmsrc2 | 400 mV | 48 | 60 | 47 | -15 |
-| supply current (uA) | 0 | 211 | 191 | 230 | 224 |
+| xmtail1 | 0 mV | 29 | 16 | 45 | 23 |
+| xmtail1 | 400 mV | 29 | 16 | 45 | 23 |
+| xmtail2 | 0 mV | 29 | 16 | 45 | 23 |
+| xmtail2 | 400 mV | 29 | 16 | 45 | 23 |
+| xmin1 | 0 mV | 44 | 14 | 87 | 35 |
+| xmin1 | 400 mV | 44 | 13 | 86 | 34 |
+| xmin2 | 0 mV | 44 | 14 | 87 | 35 |
+| xmin2 | 400 mV | 45 | 14 | 87 | 35 |
+| xmncas1 | 0 mV | 203 | 198 | 182 | 101 |
+| xmncas1 | 400 mV | 0 | -16 | -21 | -107 |
+| xmncas2 | 0 mV | 203 | 198 | 182 | 101 |
+| xmncas2 | 400 mV | 405 | 390 | 384 | 304 |
+| xmpcas1 | 0 mV | 208 | 240 | 174 | 155 |
+| xmpcas1 | 400 mV | 408 | 451 | 375 | 355 |
+| xmpcas2 | 0 mV | 208 | 240 | 174 | 155 |
+| xmpcas2 | 400 mV | 6 | 49 | -28 | -48 |
+| xmsrc1 | 0 mV | 51 | 36 | 60 | -8 |
+| xmsrc1 | 400 mV | 51 | 36 | 60 | -8 |
+| xmsrc2 | 0 mV | 51 | 36 | 60 | -8 |
+| xmsrc2 | 400 mV | 51 | 36 | 60 | -8 |
+| supply current (uA) | 0 | 223 | 216 | 232 | 228 |
 
-The input devices now sit 9 to 73 mV inside saturation (R16), against -12 to +29 mV before
-the repairs. At the window edges the cascode on the falling side goes into triode (down to
--101 mV at ff_hot and 1.08 V), and at ff_hot, 1.08 V the PMOS sources are 14 mV short of
-saturation. The boost loops keep the gain above 55 dB through it (gm_ac, swing_mv of 425 mV
-at ff_hot_low in `doc/records-crossings.md`).
+The table was made again with the matched-vds tail reference, the PMOS sources at 30.4 um
+and the restored branch current. The tails sit 16 to 45 mV from the triode edge (23 to
+49 mV before), because the input devices' vgs grew with their current, and the input
+devices 13 to 87 mV (9 to 73 mV before). At the window edges the cascode on the falling
+side goes into triode (down to -107 mV at ff_hot and 1.08 V), and at ff_hot, 1.08 V the
+PMOS sources are 8 mV short of saturation (14 mV before).
 
 ## Gain with and without the boost loops
 
