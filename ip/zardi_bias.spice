@@ -1,9 +1,9 @@
 .subckt zardi_bias ibias vicm vrn vrp vcmo vbp vbpc vdd vss
 
 * NMOS REFERENCE
-* The reference is a Gm tail side at 1/7.5 scale. Its drain is held at the tails' own vds by
-* a copy of the input device at the same scale with its gate on vicm, so the tails carry
-* 7.5 x ibias although they sit close to the triode edge.
+* The reference is a Gm tail side at 1/7.5 scale in the same 8 um fingers. Its drain is held
+* at the tails' own vds by a copy of the input device's fingers with its gate on vicm, so the
+* tails carry 7.5 x ibias although they sit close to the triode edge.
 xmref rdrain ibias vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=34.72u pd=17.52u
 xmrcas ibias vicm rdrain vss sg13_lv_nmos w=40u l=0.7u ng=4 as=10p ad=7.6p ps=62u pd=41.52u ; input device fingers at 1.5 x its density, for vds at ff_hot
 

@@ -12,7 +12,7 @@ xmholddp inp holdb inp vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.1p ad=1.9p ps=20
 xmholddn inn holdb inn vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.1p ad=1.9p ps=20.62u pd=10.38u
 
 * SPLIT TAILS AND DEGENERATION
-* Three units a side in a common-centroid pair of rows. The fingers are 8 um wide, exactly
+* Three units a side in two mirrored rows with dummies. The fingers are 8 um wide, exactly
 * as in the reference of zardi_bias, because the kit's current per um moves by 1 to 3 %
 * between 7.5 um and 8 um fingers.
 xmtail1a sa vbn vss vss sg13_lv_nmos w=40u l=2u ng=5 as=8.56p ad=8.56p ps=50.14u pd=50.14u ; 75 uA a side in 15 fingers
