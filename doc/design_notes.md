@@ -404,7 +404,9 @@ schematic. These are the failures met on the way, each with its cause and fix.
   a side, the reference's fingers exactly, with 15 fingers a side against the
   reference's 2 for the ratio of 7.5. Each side's centroid lies on the centre line, and the
   two sides' centroids are a third of a row pitch apart, since three units a side in two
-  rows cannot share one point.
+  rows cannot share one point. The drawn core with these tails, the PMOS sources at
+  30.4 um and the C_int units at 16.4 um passes `signoff run signoff/zardi_core.toml`
+  (DRC, LVS and the core's droop row, 0.88 % worst, at tt).
 - The copy runs at 1.5 times the input device's current density. At ff_hot vbn (204 mV)
   is below the tails' vds (207 mV), so xmrcas is in triode there and leaves the reference
   36 mV low in vds. The wider copy has less vds of its own at the same current, and the
@@ -539,7 +541,7 @@ adds a port to zardi_bias and zardi_core and to every bench that instantiates th
 the ratio of 7.5 in equal fingers, 5.3 times the area is 15 fingers a side of
 18.4/4.6 um, which needs four rows in the centre column. That is not done yet.
 
-The split record (below) runs the held_offset bench with mismatch on one group of devices
+The split record runs the held_offset bench with mismatch on one group of devices
 only. `benches/held_offset_split.py` takes the extracted netlist of a held_offset run,
 sets mm_ok=0 on every kit device outside the group (the kit's switch that sets each
 device's mismatch sigmas to zero) and writes a configuration that runs the bench on that
@@ -566,10 +568,10 @@ The table of shares is in `records-core.md` (held-offset split).
   and the 10-sample split reads 4.7, which is high by 1.6 times, more than chance
   usually gives, so a 30-sample split of the input pair is the next record.
 - The mean has no systematic part. With every group's mismatch off the held output is
-  -0.002 LSB (the none split, and `signoff sim signoff/zardi.toml held_offset --corner tt
-  --samples 0`). The standard error of a 30-sample mean is sigma / sqrt(30), about
+  -0.002 LSB in both samples (`signoff sim build/split/none/split.toml held_offset --corner
+  tt --samples 2`). The standard error of a 30-sample mean is sigma / sqrt(30), about
   1.0 LSB, and the means read -1.8, -1.2 and +1.1 LSB on three versions of the netlist.
-  Each layout change reorders the extracted devices, which gives every seed another
+  A layout change can reorder the extracted devices, which gives a seed another
   sample.
 - The aux amplifiers' share here is that of the present zardi_boostn and zardi_boostp.
   Their larger mirror devices and vds margin are not in this netlist.

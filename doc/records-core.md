@@ -70,7 +70,7 @@ two samples read the same -0.0019 LSB, so the copy's switch removes every draw.
 | PMOS sources | 32 fingers | 1.97 | -1.05 | 1.4 |
 | NMOS and PMOS cascodes | 66 fingers | 0.02 | | |
 | Input short and its dummies | 8 | 0.01 | | |
-| Integration capacitors | 8 | SPCAP | | |
+| Integration capacitors | 8 | below 0.001 | | |
 | Degeneration resistor | 1 | below 0.001 | | |
 | Reset gate | 24 | below 0.001 | | |
 | CMFB | 30 | below 0.001 | | |
