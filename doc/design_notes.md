@@ -437,13 +437,12 @@ schematic. These are the failures met on the way, each with its cause and fix.
 |---|---|---|---|
 | branch_current_pct, PMOS sources 30 um | -1.24 | -1.72 | +0.91 |
 | cm_err_mv, PMOS sources 30 um | 7.3 | 25.5 | 1.5 |
-| branch_current_pct, PMOS sources 30.4 um | -1.14 | -1.62 | +1.02 |
-| cm_err_mv, PMOS sources 30.4 um | 3.3 | 14.7 | 11.7 |
+| branch_current_pct, PMOS sources 30.4 um | -1.13 | -1.62 | +1.02 |
+| cm_err_mv, PMOS sources 30.4 um | 3.2 | 14.7 | 11.7 |
 
 The figures are `signoff sim signoff/zardi.toml startup --corner CORNER` on the extracted
-core, and the branch_current row holds the worse branch within 3 % either way. Every run had
-the C_int units at 15.9 um except the 30.4 um runs at ss_cold and ff_hot, which had the
-present 16.4 um.
+core, and the branch_current row holds the worse branch within 3 % either way. The runs with
+30 um sources had the C_int units at 15.9 um, those with 30.4 um the present 16.4 um.
 
 The CM offset costs swing at ss_cold: gm_ac reads swing_mv 485 mV against 540 before and
 the 400 mV row, with cm_offset_mv -27.4 mV and gain_db 79.6 dB (`signoff sim

@@ -40,13 +40,12 @@ branch supply pins.
 | supply of bias and core (uA) | 210.6 | 222.9 | 191.2 | 216.4 | 229.8 | 232.2 |
 
 The startup bench reads the branches on the extracted core at the end of the first
-window, 1.1 us after the supply ramp. The tt column ran with the C_int units at 15.9 um,
-the other two with the present 16.4 um.
+window, 1.1 us after the supply ramp.
 
 | Startup, extracted core | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| branch_current_pct | -1.14 | -1.62 | +1.02 |
-| cm_err_mv | 3.3 | 14.7 | 11.7 |
+| branch_current_pct | -1.13 | -1.62 | +1.02 |
+| cm_err_mv | 3.2 | 14.7 | 11.7 |
 | aux_err_mv | 4.0 | 2.0 | 10.3 |
 
 ## Held-offset split
