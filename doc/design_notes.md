@@ -477,7 +477,7 @@ falls by more than the code, because the DAC's capacitance counts only after the
 | Corner | Code of 8/8, units 15.9 um, before | rejoin_peak_mv, before | Code of 8/8, units 15.9 um | rejoin_peak_mv | Code of 8/8, units 16.4 um | rejoin_peak_mv | Code of 1/8, units 16.4 um |
 |---|---|---|---|---|---|---|---|
 | tt | 188 | 319.9 | 193 | 328.6 | 187 | 314.8 | 23 |
-| ss_cold | 182 | 308.7 | - | - | SCT | SCR | SCB |
+| ss_cold | 182 | 308.7 | - | - | 184 | 308.9 | 23 |
 | ff_hot | 198 | 337.6 | - | - | 195 | 327.9 | 24 |
 | tt_cold_bcs | 227 | 386.5 | 236 | 402.2 | 229 | 385.1 | 28 |
 | ss_cold_bcs | 227 | 386.2 | - | - | 231 | 389.3 | 28 |
@@ -486,7 +486,7 @@ The "before" columns are `doc/records-crossings.md`. Channel power at tt went fr
 to 321.0 uW (limit 350), 14.5 uW of it the restored branch current.
 
 With the branch current restored, code_err at tt reads 1.13 LSB against the limit of 1
-(1.16 LSB with 15.9 um units). The held levels are where they should be (level 8 holds
+(1.16 LSB with 15.9 um units), 1.01 LSB at ss_cold (0.77 before) and 0.67 LSB at ff_hot. The held levels are where they should be (level 8 holds
 187.07 LSB, code 187), and the converter's known high reading of about half an LSB now
 lands on levels that hold 116.50 and 163.38 LSB, which read codes 117 and 164. That is
 the converter's systematic error, which its budget of 0.2 LSB offset and 0.2 LSB weight
