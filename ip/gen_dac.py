@@ -15,7 +15,7 @@ FINGER_MAX = 5.0
 # The vrefp pmos and vrefn nmos are sized for similar conductance at their reference
 # levels, so that the comparator's common-mode kick on the top plates stays common mode.
 UNIT_WIDTH = {
-    "smp": 0.2,    # TG, nmos l=0.3u and pmos l=0.13u
+    "smp": 0.2,    # TG, nmos l=0.3u and pmos l=0.13u, widths split by SMP_PMOS_RATIO
     "rst": 0.10,   # TG, same lengths
     "refp": 0.16,  # pmos to vrefp
     "refn": 0.12,  # nmos to vrefn
@@ -28,14 +28,30 @@ UNIT_WIDTH = {
 # 0.9 kohm at ss_cold with both sides near vcmo, delays the DAC's share of the ramp after
 # the reset opens and shows up as droop against the line of the first 5 ns. At these sizes
 # the droop stays under 0.5 % at ss_cold, and the tracking time constant at 1.08 V (0.4 ns)
-# settles within the 1.7 ns pulse gap before the sampling instant. The top-plate pmos is
-# wider instead, since its capacitance is on the top plate and not on the integrator. At
-# 100 um it moved the sampled input by 0.3 LSB at tt, so it stops at 80 um.
+# settles within the 1.7 ns pulse gap before the sampling instant. The top-plate switches
+# carry the tracking resistance instead, since their capacitance is on the top plates and
+# not on the integrator.
 # At l=0.13u the nmos conducts worse at ss_cold than at l=0.3u, so the nmos stay long.
 SMP_NMOS_LENGTH = "0.3u"
 SELECT_WIDTH = 60
 SELECT_NMOS_LENGTH = "0.3u"
-TOP_WIDTH = 80
+
+# Transmission-gate balance
+# gb_top couples into the tops through the top-plate switches' overlap while they open,
+# and that current returns through the sampling and select gates. Where a gate's
+# resistance differs between the vip and vin levels, the bottom plates of the two sides
+# are off by different amounts at the instant the tops float, which reads as an input
+# too large by a share of itself (0.5 LSB at code 192 at tt with equal widths, where the
+# nmos dominates up to 0.75 V). The pmos is SMP_PMOS_RATIO times the nmos width at the
+# same total width, which puts the conductance minimum near vcmo at tt and ff_hot.
+SMP_PMOS_RATIO = 1.5
+
+# Top-plate switches
+# One pmos between topp and topn carries the differential tracking current, with the
+# resistance of the former 80 um pair in series, and two narrow pmos to vcm hold the
+# common mode. Each top then carries 50 um of gate overlap in place of 80 um.
+TOP_DIFF_WIDTH = 40
+TOP_CM_WIDTH = 10
 
 
 def junctions(width, fingers):
@@ -51,6 +67,13 @@ def junctions(width, fingers):
     source_perim = 2 * (wf * (2 + max(fingers - 2, 0) / 2) + 2 * z1 + max(fingers - 2, 0) / 2 * z2)
     drain_perim = (wf + z2) * fingers
     return source, drain, source_perim, drain_perim
+
+
+def gate_widths(width):
+    """nmos and pmos widths of a transmission gate with the junctions of two devices of the
+    given width, the pmos SMP_PMOS_RATIO times wider."""
+    nmos = 2 * width / (1 + SMP_PMOS_RATIO)
+    return nmos, nmos * SMP_PMOS_RATIO
 
 
 def mos(name, kind, drain, gate, source, bulk, width, length):
@@ -76,8 +99,9 @@ def side_lines(side):
         for index in range(size):
             lines.append(f"xc{side}_{label}_{index} {top} {plate} cap_cmim w={UNIT_SIDE} l={UNIT_SIDE}")
 
-        lines.append(mos(f"ns{side}_{label}", "nmos", plate, "g_smp", bus, "vss", size * UNIT_WIDTH["smp"], SMP_NMOS_LENGTH))
-        lines.append(mos(f"ps{side}_{label}", "pmos", plate, "gb_smp", bus, "vdd", size * UNIT_WIDTH["smp"], "0.13u"))
+        smp_nmos, smp_pmos = gate_widths(size * UNIT_WIDTH["smp"])
+        lines.append(mos(f"ns{side}_{label}", "nmos", plate, "g_smp", bus, "vss", smp_nmos, SMP_NMOS_LENGTH))
+        lines.append(mos(f"ps{side}_{label}", "pmos", plate, "gb_smp", bus, "vdd", smp_pmos, "0.13u"))
         lines.append(mos(f"nr{side}_{label}", "nmos", plate, "g_rstd", "vcmo", "vss", size * UNIT_WIDTH["rst"], "0.3u"))
         lines.append(mos(f"pr{side}_{label}", "pmos", plate, "gb_rstd", "vcmo", "vdd", size * UNIT_WIDTH["rst"], "0.13u"))
         gate = "gb_zerd" if bit is None else f"gb_zer{bit}"
@@ -115,17 +139,21 @@ def netlist(source_name):
         "* INPUT SELECT",
         "* Narrow because they load the integrator outputs (see gen_dac.py).",
     ]
+    select_nmos, select_pmos = gate_widths(SELECT_WIDTH)
     for side, inner, test in (("p", "vip", "atp"), ("n", "vin", "atn")):
         bus = f"bus{side}"
-        out.append(mos(f"nmi{side}", "nmos", bus, "tselb", inner, "vss", SELECT_WIDTH, SELECT_NMOS_LENGTH))
-        out.append(mos(f"pmi{side}", "pmos", bus, "tseli", inner, "vdd", SELECT_WIDTH, "0.13u"))
-        out.append(mos(f"nmt{side}", "nmos", bus, "tseli", test, "vss", SELECT_WIDTH, SELECT_NMOS_LENGTH))
-        out.append(mos(f"pmt{side}", "pmos", bus, "tselb", test, "vdd", SELECT_WIDTH, "0.13u"))
+        out.append(mos(f"nmi{side}", "nmos", bus, "tselb", inner, "vss", select_nmos, SELECT_NMOS_LENGTH))
+        out.append(mos(f"pmi{side}", "pmos", bus, "tseli", inner, "vdd", select_pmos, "0.13u"))
+        out.append(mos(f"nmt{side}", "nmos", bus, "tseli", test, "vss", select_nmos, SELECT_NMOS_LENGTH))
+        out.append(mos(f"pmt{side}", "pmos", bus, "tselb", test, "vdd", select_pmos, "0.13u"))
 
     out += ["", "* TOP-PLATE SWITCHES",
-            "* Pmos only, with the well on vcm: at 0.6 V an nmos barely conducts at slow and cold."]
+            "* Pmos only, with the well on vcm: at 0.6 V an nmos barely conducts at slow and cold.",
+            "* The differential switch is two mirrored halves, so both tops see the same junctions."]
+    out.append(mos("ptdp", "pmos", "topp", "gb_top", "topn", "vcm", TOP_DIFF_WIDTH / 2, "0.13u"))
+    out.append(mos("ptdn", "pmos", "topn", "gb_top", "topp", "vcm", TOP_DIFF_WIDTH / 2, "0.13u"))
     for side in ("p", "n"):
-        out.append(mos(f"pt{side}", "pmos", f"top{side}", "gb_top", "vcm", "vcm", TOP_WIDTH, "0.13u"))
+        out.append(mos(f"pt{side}", "pmos", f"top{side}", "gb_top", "vcm", "vcm", TOP_CM_WIDTH, "0.13u"))
 
     for side in ("p", "n"):
         out += side_lines(side)

@@ -13,6 +13,12 @@ xm2 din inn tail vss sg13_lv_nmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=26.12u 
 xc1 xp vdd dip vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xc2 xn vdd din vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
+* DRAIN EQUALIZER
+* The cascodes recharge the pair's drains only to within a subthreshold tail of
+* vdd - Vth, so the side that fell in the last decision started the next one lower and
+* was favoured by up to 0.8 mV at slow and cold. The drains are shorted in reset.
+xeq dip clk din vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * KICKBACK CANCELLATION
 * Nmos gate capacitors with source and drain on clk. Their channel vanishes as clk rises
 * and hands gate charge back to the input as the pair draws it, and both follow Vth
