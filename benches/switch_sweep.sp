@@ -11,8 +11,8 @@ vsig sig 0 0.6
 
 * INPUT SWITCH (SMP), TRANSMISSION GATE
 vsmp sig smp_b dc 1m
-xsmpn sig vdd smp_b 0 sg13_lv_nmos w=3.20u l=0.3u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-xsmpp sig 0 smp_b vdd sg13_lv_pmos w=3.20u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+xsmpn sig vdd smp_b 0 sg13_lv_nmos w=2.56u l=0.3u ng=1 as=0.8704p ad=0.8704p ps=5.8u pd=5.8u
+xsmpp sig 0 smp_b vdd sg13_lv_pmos w=3.84u l=0.13u ng=1 as=1.306p ad=1.306p ps=8.36u pd=8.36u
 
 * DAC RESET, TRANSMISSION GATE
 vrst sig rst_b dc 1m
@@ -31,14 +31,14 @@ xrefn sig vdd refn_b 0 sg13_lv_nmos w=1.92u l=0.13u ng=1 as=0.6528p ad=0.6528p p
 vzer sig zer_b dc 1m
 xzer sig 0 zer_b sig sg13_lv_pmos w=6.4u l=0.13u ng=2 as=2.176p ad=1.216p ps=14.16u pd=7.16u
 
-* TOP PLATE, PMOS WITH ITS WELL ON VCM
+* TOP PLATES, DIFFERENTIAL PMOS WITH ITS WELL ON VCM
 vtop sig top_b dc 1m
-xtop sig 0 top_b vcm sg13_lv_pmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+xtop sig 0 top_b vcm sg13_lv_pmos w=40.00u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
 * INPUT SELECT, TRANSMISSION GATE
 vsel sig sel_b dc 1m
-xseln sig vdd sel_b 0 sg13_lv_nmos w=60u l=0.3u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
-xselp sig 0 sel_b vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+xseln sig vdd sel_b 0 sg13_lv_nmos w=48.00u l=0.3u ng=10 as=10.56p ad=9.12p ps=62u pd=51.8u
+xselp sig 0 sel_b vdd sg13_lv_pmos w=72.00u l=0.13u ng=15 as=14.4p ad=14.4p ps=82.8u pd=82.8u
 
 * INTEGRATOR RESET GATE OF ZARDI_INTCAP, TRANSMISSION GATE
 vint sig int_b dc 1m
