@@ -62,7 +62,8 @@ channel-skew: rtl
 channel-edge: rtl
 	$(SIGNOFF) sim benches/records.toml channel_edge --corner ss_cold --samples 0
 
-# Each block's shortest bench at the crossings and the three corners, one bench at a time.
+# Each block's shortest bench at the crossings and the three corners, one bench at a time,
+# then the channel and the sweep with a level just above a code edge at the two cold bcs crossings.
 CROSSING_BENCHES := droop gm_ac cmfb_loop boost_loop startup startup_stuck gm_lin comp drv dac
 crossings: rtl layout
 	mkdir -p build/crossings
@@ -73,6 +74,8 @@ crossings: rtl layout
 	for corner in ss_cold_bcs tt_cold_bcs; do \
 	  $(SIGNOFF) sim benches/crossings.toml channel --corner $$corner --samples 0 > build/crossings/channel_$$corner.log 2>&1 || status=1; \
 	  grep '^row' build/crossings/channel_$$corner.log || true; \
+	  $(SIGNOFF) sim benches/crossings.toml channel_edge_$$corner --corner $$corner --samples 0 > build/crossings/channel_edge_$$corner.log 2>&1 || status=1; \
+	  grep '^row' build/crossings/channel_edge_$$corner.log || true; \
 	done; exit $$status
 
 # MODEL RECORDS

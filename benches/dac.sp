@@ -15,15 +15,17 @@ rvcm vcm_s vcm 50
 rvcmo vcmo_s vcmo 100
 
 * HELD INTEGRATOR OUTPUTS
-* One level a period, each a quarter LSB above a code edge, set 15 ns after the previous
-* sample: 0.25 (offset and the lower bits alone), 64.25 (carry 63/64), 85.25 and 113.25
-* (codes with bit 6 set and bit 7 clear), 128.25 (carry 127/128) and 192.25 (carry 191/192).
+* One level a period, each a quarter LSB from a code edge, set 15 ns after the previous
+* sample: 0.25 (offset and the lower bits alone), 64.25 (carry 63/64), 84.75 and 112.75
+* (codes with bit 6 set and bit 7 clear), 128.25 (carry 127/128) and 191.75 (carry
+* 191/192). Three lie above their edge and three below, so the last decision of a
+* conversion is tested against a comparator offset of either sign.
 .param held0 = {0.25 * lsb}
 .param held1 = {64.25 * lsb}
-.param held2 = {85.25 * lsb}
-.param held3 = {113.25 * lsb}
+.param held2 = {84.75 * lsb}
+.param held3 = {112.75 * lsb}
 .param held4 = {128.25 * lsb}
-.param held5 = {192.25 * lsb}
+.param held5 = {191.75 * lsb}
 vvip vip_s 0 pwl(0 {0.62 + held0 / 2}
 + 120n {0.62 + held0 / 2} {120n + edge} {0.62 + held1 / 2} 220n {0.62 + held1 / 2} {220n + edge} {0.62 + held2 / 2}
 + 320n {0.62 + held2 / 2} {320n + edge} {0.62 + held3 / 2} 420n {0.62 + held3 / 2} {420n + edge} {0.62 + held4 / 2}
@@ -142,10 +144,10 @@ let lsb = 0.4 / 256
 let held = vector(6)
 let held[0] = 0.25
 let held[1] = 64.25
-let held[2] = 85.25
-let held[3] = 113.25
+let held[2] = 84.75
+let held[3] = 112.75
 let held[4] = 128.25
-let held[5] = 192.25
+let held[5] = 191.75
 let trials = vector(56)
 let diffs = vector(56)
 let codes = vector(6)
@@ -238,8 +240,8 @@ let sys_err = max(sys_err, abs(t85 - 85))
 let sys_err = max(sys_err, abs(t113 - 113))
 
 * DECISIONS
-* Every held level lies a quarter LSB above its code edge, so a code other than that
-* edge is a wrong decision of the comparator.
+* Every held level lies a quarter LSB from a code edge, so a code other than the one
+* below the level is a wrong decision of the comparator.
 let decision_errors = 0
 let k = 0
 while k < 6
