@@ -281,6 +281,12 @@ echo "dac_t113_lsb = $&t113"
 echo "dac_t128_lsb = $&w7"
 echo "dac_t192_lsb = $&t192"
 echo "dac_decision_errors = $&decision_errors"
+let k = 0
+while k < 6
+  let code = codes[k]
+  echo "dac_code$&k = $&code"
+  let k = k + 1
+end
 echo "dac_test_code = $&test_code"
 echo "dac_test_bracket = $&test_bracket"
 * The error figures are left out when a trial was missed or a code never became valid,

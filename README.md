@@ -142,7 +142,7 @@ Two commands do the set-up and the work on a fresh machine with the tools below:
 | `make channel-edge` | a record outside CI: the sweep at ss_cold scaled so that one level holds 0.3 LSB above a code edge |
 | `make model-transfer` | a record outside CI: the model fitted at tt, ss_cold and ff_hot from its block runs, and its transfer over all 256 codes (`doc/records-model.md`) |
 | `make model-mismatch` | a record outside CI: the held offset and the 1/8 code of the model over 200 mismatch samples at tt, each sample's Gm cell and comparator fitted from its own block runs (`doc/records-model.md`) |
-| `make crossings` | a record outside CI: each block's shortest bench and the channel at the corners and at six crossings of the specification's ranges (`doc/records-crossings.md`) |
+| `make crossings` | a record outside CI: each block's shortest bench and the channel at the corners and at six crossings of the specification's ranges, and the sweep with one level 0.3 LSB above a code edge at ss_cold_bcs and tt_cold_bcs (`doc/records-crossings.md`) |
 
 `.ci/run` installs the Python packages in `requirements.txt` into `build/venv`, runs
 `make test` and prints `signoff/pending`, the list of rows not met yet and of parts not

@@ -60,11 +60,10 @@ pulse read 1.42 LSB off at tt on the schematic.
 
 ### Open points
 
-- The converter reads about half an LSB high at every corner, so code_err of the sweep
-  is 0.73 to 0.91 LSB at the three corners against the limit of 1, and it reaches 1.28
-  LSB at ss, -20 C with bcs passives (`doc/records-crossings.md`). The DAC bench reads
-  dac_err_lsb of 0.52 to 1.01 at the corners and crossings. At ss_cold_bcs the channel's
-  largest errors fall on codes 113 and 85, which have bit 6 set and bit 7 clear.
+- The converter read about half an LSB high (see the note on R17 below). After the fix
+  the DAC's systematic error is 0.15 LSB or less, and code_err of the sweep is 0.60 LSB
+  at tt and 0.87 LSB at ss_cold_bcs. At ss_cold_bcs the comparator still favours keeping
+  a trial by more than a quarter LSB, which takes the most from the 0.9 LSB target.
 - gm1 falls 1.05 % at 60 mV peak at ss_cold against the 1 % budget (gm_lin, extracted
   core), and up to 1.31 % at the crossings.
 - The held offset is 17.7 LSB at 3 sigma against 15 (see the held-offset note below).
@@ -229,6 +228,54 @@ top-plate attenuation that the dac bench measures (dac_gain_pct, 86.3 % at tt).
   core's own output capacitance (reset gate, Gm and CMFB devices) is about 0.5 pF a side
   more than the 2.3 pF of C_int. Reaching 300 mV needs a change in the core (a smaller
   C_int or a larger gm1), not in the DAC.
+
+### Converter reading half an LSB high (R17, F1)
+
+- Symptom: code_err of the sweep was 0.91 LSB at tt, 1.28 LSB at ss_cold_bcs and 1.13
+  LSB at tt_cold_bcs, where an ideal quantizer reads 0.5 LSB. The former DAC bench gave
+  dac_err_lsb 0.87 at tt, but it read the top plates 160 LSB from balance, where the
+  comparator's input capacitance and its state before the first decision scale the
+  difference by about 1 %, so it could not tell an offset from a weight error.
+- Measurement: the DAC bench now lets the SAR control convert six held levels a quarter
+  LSB from a code edge and reads the top plates before every compare edge. The level of
+  each trial (the held input at which the comparator would see zero) comes from the
+  conversion that applied it, within one LSB of balance. On the former netlists the
+  offset was zero (-0.004 LSB at tt), but the levels fell short in proportion to the
+  code: 63.73 for 64, 127.60 for 128 and 191.52 for 192 at tt, about 0.26 % of the held
+  input, and 0.21 % at ss_cold_bcs. Bit 6 and bit 7 are each about 0.3 and 0.4 LSB short,
+  which is why the worst channel codes had bit 6 set.
+- Cause 1, sampling: gb_top couples into the tops through the overlap of the top-plate
+  switches while they open. The current returns through the array, the bottom plates,
+  the sampling gates and the select gates to vip and vin. With equal nmos and pmos widths
+  these gates conduct 1.8 times better at 0.47 V than at 0.77 V at tt, so at code 192 the
+  P side's bottom plates stand further from vip than the N side's from vin at the instant
+  the tops float. The error followed each term of that product at tt: 50 um top-plate
+  switches in place of 80 um gave 0.28 LSB at code 192 in place of 0.5, half the gb_top
+  slope gave 0.29, and sampling and select gates four times wider gave 0.16.
+- Cause 2, comparator memory: the kickback cascodes recharge the input pair's drains only
+  through their subthreshold tail towards vdd - Vth, so the side that fell in the last
+  decision starts the next one lower and wins more easily. At ss_cold_bcs a trial 0.8 mV
+  below the held input was decided as above it, after an opposite decision.
+- Fix:
+  - the sampling and select gates take 1.5 times as much pmos as nmos width at the same
+    total width, which puts their conductance minimum near vcmo at tt and ff_hot and
+    lowers the gate area on the integrator by 8 %;
+  - the top-plate switches are one 40 um pmos between topp and topn, in two mirrored
+    halves, with a 10 um pmos from each top to vcm. The differential tracking path keeps
+    the resistance of the former pair of 80 um devices in series, and each top carries 50
+    um of gate overlap in place of 80 um, which also raises the top-plate attenuation from
+    84.5 % to 86.2 % at tt;
+  - a 0.5 um pmos shorts the comparator's drains dip and din while clk is low.
+- Result: the DAC's own systematic error is 0.15 LSB at tt and 0.09 LSB at ss_cold_bcs,
+  all of it weight error, with an offset under 0.01 LSB (`doc/records-dac.md`). code_err
+  is 0.60 LSB at tt, 0.87 at ss_cold_bcs and 0.77 at tt_cold_bcs. The droop bench holds
+  310.5 mV at tt against 306.8 mV before, so the input path loads the integrator less.
+- What is left: at ss_cold_bcs the comparator still keeps a trial that lies a quarter LSB
+  above the held input (three of the DAC bench's six conversions read one code high, each
+  with its level a quarter LSB below an edge). The readings before the edges show no such
+  error, so it arises during the decision. The likely cause is the comparator's
+  common-mode kick, which the vrefp pmos and the vrefn nmos return at different rates at
+  1.2 V. It is listed in `signoff/pending`.
 
 | Droop bench | v50 at tt (mV) | droop_pct at tt | v50 at ss_cold (mV) | droop_pct at ss_cold |
 |---|---|---|---|---|

@@ -73,3 +73,29 @@ signoff sim benches/crossings.toml channel --samples 0
 | ss_cold_bcs | 1.28 | 0.7143 | 227 | 28 | 0.5 | 386.2 | 282.4 |
 | ff_hot_wcs | 0.6632 | 0.5714 | 154 | 19 | 0.5 | 260 | 328 |
 | tt_cold_bcs | 1.126 | 0.8571 | 227 | 28 | 0.5 | 386.5 | 293.7 |
+
+## Channel after the converter fix
+
+The converter fix of R17 (sampling and select gates, differential top-plate switch and
+comparator drain equalizer, `design_notes.md`) was followed by the channel at the three
+corners and the two cold bcs crossings, with the extracted core and the other blocks as
+schematics:
+
+    signoff sim signoff/zardi.toml channel --corner CORNER --samples 0
+    signoff sim benches/crossings.toml channel --corner CORNER --samples 0
+
+| Corner | code_err_lsb | Before the fix | inl_lsb | Code of 8/8 | Code of 1/8 | tsel_err_lsb | rejoin_peak_mv | power_uw |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.603 | 0.909 | 0.429 | 190 | 23 | 0.5 | 322.6 | 304.5 |
+| ss_cold | 0.550 | 0.766 | 0.857 | 183 | 23 | 0.5 | 310.5 | 246.9 |
+| ff_hot | 0.532 | 0.726 | 0.429 | 201 | 25 | 0.5 | 341.3 | 371.8 |
+| ss_cold_bcs | 0.874 | 1.28 | 0.571 | 230 | 28 | 0.5 | 389.9 | 283.4 |
+| tt_cold_bcs | 0.768 | 1.126 | 0.571 | 230 | 28 | 0.5 | 390.3 | 294.8 |
+
+The codes of 8/8 rose by two to three codes, because the sampling and select gates put 8 %
+less gate area on the integrator outputs. The worst levels at the cold bcs crossings are
+the 3/8 level (85.67 LSB held, code 86 at ss_cold_bcs) and the 8/8 level (229.63 LSB,
+code 230), which lie 0.3 to 0.4 LSB below the edge of the code they read. This is the
+comparator's remaining preference for keeping a trial (`records-dac.md`).
+
+EDGE_PLACEHOLDER

@@ -51,6 +51,64 @@ it still gives about 300 ohm.
 At the other corners the same bench gives shorter time constants (worst tau_rst_ps is
 99 at tt and 49 at ff_hot).
 
+## Offset, bit weights and carry transitions
+
+The dac bench lets the SAR control (Icarus) convert six held levels through the drivers,
+the DAC and the comparator, each level a quarter LSB from a code edge, and reads the
+top-plate difference before every compare edge. A trial's level is the held input at
+which that difference would be zero, taken from the conversion that applied the trial
+with the attenuation of a 64 LSB held step. Bits 0 to 5 come from the conversion of 0.25
+LSB, where each is tried alone; bit 6 (the 63/64 carry), bit 7 (127/128) and 191/192
+from conversions just beside those edges. The offset is the error of the first
+transition (trial 1), a weight error is a level less its design value and the offset,
+and the systematic error is the worst level error with the offset included. The levels
+are printed in LSB (ideal: the code), and the figures are from the schematic of the DAC,
+comparator and drivers:
+
+    signoff sim signoff/zardi.toml dac --corner CORNER
+    signoff sim benches/crossings.toml dac --corner ss_cold_bcs
+
+Before the fix the same conversions ran on the netlists of commit af6b115 in a copy of
+the bench (levels 0.25, 64.25, 85.25, 113.25, 128.25 and 192.25 LSB, no test pin). After
+the fix the bench's own levels are 0.25, 64.25, 84.75, 112.75, 128.25 and 191.75 LSB,
+three above and three below their edge, except the tt column marked *, which ran with the
+earlier level set.
+
+| Figure | tt, before | ss_cold_bcs, before | tt * | ss_cold_bcs | tt_cold_bcs | ff_hot |
+|---|---|---|---|---|---|---|
+| dac_w0_lsb (trial 1) | 0.996 | 0.995 | 1.001 | 1.000 | 1.001 | 0.992 |
+| dac_w1_lsb | 1.990 | 1.988 | 2.000 | 1.999 | 1.999 | 1.993 |
+| dac_w2_lsb | 3.977 | 3.972 | 3.998 | 3.997 | 3.996 | 3.994 |
+| dac_w3_lsb | 7.951 | 7.939 | 7.994 | 7.993 | 7.991 | 7.995 |
+| dac_w4_lsb | 15.901 | 15.874 | 15.986 | 15.985 | 15.979 | 15.999 |
+| dac_w5_lsb | 31.817 | 31.774 | 31.971 | 31.973 | 31.959 | 32.006 |
+| dac_w6_lsb, dac_t64_lsb (carry 63/64) | 63.730 | 63.637 | 63.948 | 63.961 | 63.926 | 64.026 |
+| dac_t85_lsb | 84.741 | 84.736 | 84.930 | 84.949 | 84.903 | 85.035 |
+| dac_t113_lsb | 112.666 | 112.671 | 112.91 | 112.93 | 112.87 | 113.05 |
+| dac_w7_lsb, dac_t128_lsb (carry 127/128) | 127.603 | 127.599 | 127.89 | 127.93 | 127.86 | 128.05 |
+| dac_t192_lsb (carry 191/192) | 191.522 | 191.635 | 191.85 | 191.91 | 191.80 | 192.06 |
+| dac_offset_lsb | -0.004 | -0.005 | 0.001 | 0.000 | 0.000 | -0.008 |
+| dac_weight_err_lsb | 0.474 | 0.396 | 0.152 | 0.090 | 0.197 | 0.068 |
+| dac_sys_err_lsb | 0.478 | 0.401 | 0.151 | 0.090 | 0.197 | 0.060 |
+| dac_decision_errors (of 6) | 1 | 1 | 0 | 3 | 3 | 3 |
+| dac_gain_pct | 84.5 | 83.3 | 86.2 | 85.1 | 85.0 | 84.9 |
+| dac_test_code | - | - | 96.07 | 96.06 | 96.10 | 95.96 |
+
+Before the fix one conversion at each corner read a wrong code: at tt 192.25 LSB read
+193, and at ss_cold_bcs 64.25 LSB read 63 with -0.80 mV on the top plates, after a
+decision of the other sign (the comparator memory of R17). After the fix the DAC's own
+error is at most 0.20 LSB (tt_cold_bcs, carry 191/192) and its offset under 0.01 LSB at
+every corner run. The three decision errors at ss_cold_bcs, tt_cold_bcs and ff_hot are
+the comparator's: with the bench's levels, the conversions whose level lies a quarter LSB
+below an edge can read one code high only if the comparator keeps a trial that lies above
+the held input, although the top plates before the edge show the trial above it.
+
+The former bench's dac_err_lsb (the worst transfer error from code 0 to 255 for one held
+input of 160 LSB, gain from the end points) is replaced by these figures. It read the top
+plates far from balance, where their nonlinear load makes the difference scale by about
+1 % with the comparator's state. Its 0.87 LSB at tt held about 0.4 LSB of the sampling
+error above and the rest from that scaling.
+
 ## Block benches at the three corners
 
 Made with `signoff sim signoff/zardi.toml BENCH --corner CORNER` for BENCH comp, drv
