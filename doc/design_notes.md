@@ -229,6 +229,11 @@ top-plate attenuation that the dac bench measures (dac_gain_pct, 86.3 % at tt).
   more than the 2.3 pF of C_int. Reaching 300 mV needs a change in the core (a smaller
   C_int or a larger gm1), not in the DAC.
 
+| Droop bench | v50 at tt (mV) | droop_pct at tt | v50 at ss_cold (mV) | droop_pct at ss_cold |
+|---|---|---|---|---|
+| 150 um select, 0.25 um a unit sampling switches | 205.0 | 0.16 | 200.2 | 0.01 |
+| 60 um select, 0.2 um a unit sampling switches, 80 um top-plate pmos | 236.3 | 0.14 | 224.2 | 0.46 |
+
 ### Converter reading half an LSB high (R17, F1)
 
 - Symptom: code_err of the sweep was 0.91 LSB at tt, 1.28 LSB at ss_cold_bcs and 1.13
@@ -266,21 +271,20 @@ top-plate attenuation that the dac bench measures (dac_gain_pct, 86.3 % at tt).
     um of gate overlap in place of 80 um, which also raises the top-plate attenuation from
     84.5 % to 86.2 % at tt;
   - a 0.5 um pmos shorts the comparator's drains dip and din while clk is low.
-- Result: the DAC's own systematic error is 0.15 LSB at tt and 0.09 LSB at ss_cold_bcs,
-  all of it weight error, with an offset under 0.01 LSB (`doc/records-dac.md`). code_err
-  is 0.60 LSB at tt, 0.87 at ss_cold_bcs and 0.77 at tt_cold_bcs. The droop bench holds
-  310.5 mV at tt against 306.8 mV before, so the input path loads the integrator less.
-- What is left: at ss_cold_bcs the comparator still keeps a trial that lies a quarter LSB
-  above the held input (three of the DAC bench's six conversions read one code high, each
-  with its level a quarter LSB below an edge). The readings before the edges show no such
-  error, so it arises during the decision. The likely cause is the comparator's
-  common-mode kick, which the vrefp pmos and the vrefn nmos return at different rates at
-  1.2 V. It is listed in `signoff/pending`.
-
-| Droop bench | v50 at tt (mV) | droop_pct at tt | v50 at ss_cold (mV) | droop_pct at ss_cold |
-|---|---|---|---|---|
-| 150 um select, 0.25 um a unit sampling switches | 205.0 | 0.16 | 200.2 | 0.01 |
-| 60 um select, 0.2 um a unit sampling switches, 80 um top-plate pmos | 236.3 | 0.14 | 224.2 | 0.46 |
+- Result: the DAC's own systematic error is 0.15 LSB at tt, 0.06 at ff_hot, 0.09 at
+  ss_cold_bcs and 0.20 at tt_cold_bcs, all of it weight error, with an offset under
+  0.01 LSB (`doc/records-dac.md`). code_err is 0.60 LSB at tt, 0.55 at ss_cold, 0.53 at
+  ff_hot, 0.87 at ss_cold_bcs and 0.77 at tt_cold_bcs (`doc/records-crossings.md`). The
+  droop bench holds 310.5 mV at tt against 306.8 mV before and 294.4 mV at ss_cold against
+  291.9 mV, so the input path loads the integrator less, and droop_pct fell from 0.97 to
+  0.87 % at tt and from 0.36 to 0.12 % at ss_cold. The comparator resolves half an LSB in
+  1.68 ns at ss_cold.
+- What is left: at ss_cold_bcs, tt_cold_bcs and ff_hot the comparator still keeps a trial
+  that lies a quarter LSB above the held input (the DAC bench's three levels a quarter LSB
+  below an edge each read one code high). The readings before the edges show the trial
+  above the input, so the bias arises during the decision. The likely cause is the
+  comparator's common-mode kick, which the vrefp pmos and the vrefn nmos return at
+  different rates at 1.2 V. It is listed in `signoff/pending`.
 
 ## SAR control and channel bench
 
