@@ -98,4 +98,17 @@ the 3/8 level (85.67 LSB held, code 86 at ss_cold_bcs) and the 8/8 level (229.63
 code 230), which lie 0.3 to 0.4 LSB below the edge of the code they read. This is the
 comparator's remaining preference for keeping a trial (`records-dac.md`).
 
-EDGE_PLACEHOLDER
+### Level near a code edge at the cold bcs crossings (F1)
+
+    signoff sim benches/crossings.toml channel_edge_ss_cold_bcs --corner ss_cold_bcs --samples 0
+    signoff sim benches/crossings.toml channel_edge_tt_cold_bcs --corner tt_cold_bcs --samples 0
+
+Each deck scales the sweep so that the 5/8 level holds 0.3 LSB above the edge of code 143
+at its crossing, from the held voltage of the channel runs above.
+
+| Crossing | 5/8 level held (LSB) | Code | code_err_lsb of the sweep | Worst level |
+|---|---|---|---|---|
+| ss_cold_bcs | 143.300 | 143 | 0.745 | 3/8, 85.755 LSB read 86 |
+| tt_cold_bcs | 143.302 | 143 | 0.630 | 3/8, 85.870 LSB read 86 |
+
+Both levels 0.3 LSB above the edge read their code, and both sweeps stay within 0.9 LSB.

@@ -144,6 +144,11 @@ now 84.2 %, so half an LSB on the top plates is 0.66 mV, a little under the comp
 | dac.dac_err_lsb | 0.15 | 0.05 | 0.08 |
 | dac.dac_test_code | 96.07 | 95.99 | 96.01 |
 
+The dac rows of this table come from the former dac bench, which the section above
+replaces. With the comparator's drain equalizer (R17) the comp bench at ss_cold gives
+resolve_ns 1.68, sign_neg and sign_pos 1, comp_power_uw 12.2 and comp_noise_uv 189
+(`signoff sim signoff/zardi.toml comp --corner ss_cold`).
+
 The three benches were also run at ff_hot with the supply at 1.08 V (`--at vdd=1.08`),
 the fast and hot crossing at low supply:
 
