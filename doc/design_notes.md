@@ -63,7 +63,7 @@ pulse read 1.42 LSB off at tt on the schematic.
 - The converter read about half an LSB high (see the note on R17 below). After the fix
   the DAC's systematic error is 0.15 LSB or less, and code_err of the sweep is 0.60 LSB
   at tt and 0.87 LSB at ss_cold_bcs. At ss_cold_bcs the comparator still favours keeping
-  a trial by more than a quarter LSB, which takes the most from the 0.9 LSB target.
+  a trial by more than 0.2 LSB, which takes the most from the 0.9 LSB target.
 - gm1 falls 1.05 % at 60 mV peak at ss_cold against the 1 % budget (gm_lin, extracted
   core), and up to 1.31 % at the crossings.
 - The held offset is 17.7 LSB at 3 sigma against 15 (see the held-offset note below).
@@ -279,9 +279,9 @@ top-plate attenuation that the dac bench measures (dac_gain_pct, 86.3 % at tt).
   291.9 mV, so the input path loads the integrator less, and droop_pct fell from 0.97 to
   0.87 % at tt and from 0.36 to 0.12 % at ss_cold. The comparator resolves half an LSB in
   1.68 ns at ss_cold.
-- What is left: at ss_cold_bcs, tt_cold_bcs and ff_hot the comparator still keeps a trial
-  that lies a quarter LSB above the held input (the DAC bench's three levels a quarter LSB
-  below an edge each read one code high). The readings before the edges show the trial
+- What is left: at tt, ff_hot, ss_cold_bcs and tt_cold_bcs the comparator still keeps a
+  trial that lies 0.15 to 0.31 LSB above the held input (the DAC bench's three levels a
+  quarter LSB below an edge each read one code high, and none at ss_cold). The readings before the edges show the trial
   above the input, so the bias arises during the decision. The likely cause is the
   comparator's common-mode kick, which the vrefp pmos and the vrefn nmos return at
   different rates at 1.2 V. It is listed in `signoff/pending`.

@@ -96,7 +96,9 @@ The codes of 8/8 rose by two to three codes, because the sampling and select gat
 less gate area on the integrator outputs. The worst levels at the cold bcs crossings are
 the 3/8 level (85.67 LSB held, code 86 at ss_cold_bcs) and the 8/8 level (229.63 LSB,
 code 230), which lie 0.3 to 0.4 LSB below the edge of the code they read. This is the
-comparator's remaining preference for keeping a trial (`records-dac.md`).
+comparator's remaining preference for keeping a trial (`records-dac.md`). The dac rows of
+the table of blocks above come from the former dac bench, and the figures of the new one
+are in `records-dac.md`.
 
 ### Level near a code edge at the cold bcs crossings (F1)
 

@@ -71,37 +71,39 @@ comparator and drivers:
 Before the fix the same conversions ran on the netlists of commit af6b115 in a copy of
 the bench (levels 0.25, 64.25, 85.25, 113.25, 128.25 and 192.25 LSB, no test pin). After
 the fix the bench's own levels are 0.25, 64.25, 84.75, 112.75, 128.25 and 191.75 LSB,
-three above and three below their edge, except the tt column marked *, which ran with the
-earlier level set.
+three above and three below their edge.
 
-| Figure | tt, before | ss_cold_bcs, before | tt * | ss_cold_bcs | tt_cold_bcs | ff_hot |
-|---|---|---|---|---|---|---|
-| dac_w0_lsb (trial 1) | 0.996 | 0.995 | 1.001 | 1.000 | 1.001 | 0.992 |
-| dac_w1_lsb | 1.990 | 1.988 | 2.000 | 1.999 | 1.999 | 1.993 |
-| dac_w2_lsb | 3.977 | 3.972 | 3.998 | 3.997 | 3.996 | 3.994 |
-| dac_w3_lsb | 7.951 | 7.939 | 7.994 | 7.993 | 7.991 | 7.995 |
-| dac_w4_lsb | 15.901 | 15.874 | 15.986 | 15.985 | 15.979 | 15.999 |
-| dac_w5_lsb | 31.817 | 31.774 | 31.971 | 31.973 | 31.959 | 32.006 |
-| dac_w6_lsb, dac_t64_lsb (carry 63/64) | 63.730 | 63.637 | 63.948 | 63.961 | 63.926 | 64.026 |
-| dac_t85_lsb | 84.741 | 84.736 | 84.930 | 84.949 | 84.903 | 85.035 |
-| dac_t113_lsb | 112.666 | 112.671 | 112.91 | 112.93 | 112.87 | 113.05 |
-| dac_w7_lsb, dac_t128_lsb (carry 127/128) | 127.603 | 127.599 | 127.89 | 127.93 | 127.86 | 128.05 |
-| dac_t192_lsb (carry 191/192) | 191.522 | 191.635 | 191.85 | 191.91 | 191.80 | 192.06 |
-| dac_offset_lsb | -0.004 | -0.005 | 0.001 | 0.000 | 0.000 | -0.008 |
-| dac_weight_err_lsb | 0.474 | 0.396 | 0.152 | 0.090 | 0.197 | 0.068 |
-| dac_sys_err_lsb | 0.478 | 0.401 | 0.151 | 0.090 | 0.197 | 0.060 |
-| dac_decision_errors (of 6) | 1 | 1 | 0 | 3 | 3 | 3 |
-| dac_gain_pct | 84.5 | 83.3 | 86.2 | 85.1 | 85.0 | 84.9 |
-| dac_test_code | - | - | 96.07 | 96.06 | 96.10 | 95.96 |
+| Figure | tt, before | ss_cold_bcs, before | tt | ss_cold | ff_hot | ss_cold_bcs | tt_cold_bcs |
+|---|---|---|---|---|---|---|---|
+| dac_w0_lsb (trial 1) | 0.996 | 0.995 | 1.001 | 1.003 | 0.992 | 1.000 | 1.001 |
+| dac_w1_lsb | 1.990 | 1.988 | 2.000 | 2.007 | 1.993 | 1.999 | 1.999 |
+| dac_w2_lsb | 3.977 | 3.972 | 3.998 | 4.008 | 3.994 | 3.997 | 3.996 |
+| dac_w3_lsb | 7.951 | 7.939 | 7.994 | 8.003 | 7.995 | 7.993 | 7.991 |
+| dac_w4_lsb | 15.901 | 15.874 | 15.986 | 15.997 | 15.999 | 15.985 | 15.979 |
+| dac_w5_lsb | 31.817 | 31.774 | 31.971 | 32.001 | 32.006 | 31.973 | 31.959 |
+| dac_w6_lsb, dac_t64_lsb (carry 63/64) | 63.730 | 63.637 | 63.948 | 64.029 | 64.026 | 63.961 | 63.926 |
+| dac_t85_lsb | 84.741 | 84.736 | 84.930 | 85.030 | 85.035 | 84.949 | 84.903 |
+| dac_t113_lsb | 112.666 | 112.671 | 112.91 | 113.03 | 113.05 | 112.93 | 112.87 |
+| dac_w7_lsb, dac_t128_lsb (carry 127/128) | 127.603 | 127.599 | 127.89 | 128.03 | 128.05 | 127.93 | 127.86 |
+| dac_t192_lsb (carry 191/192) | 191.522 | 191.635 | 191.85 | 192.01 | 192.06 | 191.91 | 191.80 |
+| dac_offset_lsb | -0.004 | -0.005 | 0.001 | 0.003 | -0.008 | 0.000 | 0.000 |
+| dac_weight_err_lsb | 0.474 | 0.396 | 0.152 | 0.027 | 0.068 | 0.090 | 0.197 |
+| dac_sys_err_lsb | 0.478 | 0.401 | 0.152 | 0.030 | 0.060 | 0.090 | 0.197 |
+| dac_decision_errors (of 6) | 1 | 1 | 3 | 0 | 3 | 3 | 3 |
+| dac_gain_pct | 84.5 | 83.3 | 86.2 | 87.1 | 84.9 | 85.1 | 85.0 |
+| dac_test_code | - | - | 96.07 | 95.97 | 95.96 | 96.06 | 96.10 |
 
 Before the fix one conversion at each corner read a wrong code: at tt 192.25 LSB read
 193, and at ss_cold_bcs 64.25 LSB read 63 with -0.80 mV on the top plates, after a
-decision of the other sign (the comparator memory of R17). After the fix the DAC's own
-error is at most 0.20 LSB (tt_cold_bcs, carry 191/192) and its offset under 0.01 LSB at
-every corner run. The three decision errors at ss_cold_bcs, tt_cold_bcs and ff_hot are
-the comparator's: with the bench's levels, the conversions whose level lies a quarter LSB
-below an edge can read one code high only if the comparator keeps a trial that lies above
-the held input, although the top plates before the edge show the trial above it.
+decision of the other sign (the comparator memory of R17). The levels below their edge
+were not tried then. After the fix the DAC's own error is at most 0.20 LSB (tt_cold_bcs,
+carry 191/192) and its offset under 0.01 LSB at every corner run. The decision errors at
+tt, ff_hot, ss_cold_bcs and tt_cold_bcs are the comparator's: at each of them the three
+levels a quarter LSB below an edge (84.75, 112.75 and 191.75) read 85, 113 and 192,
+although the top plates before the edge show the trial above the held input. The trial
+levels above put that bias of the decision towards keeping a trial at more than 0.18 LSB
+at tt, 0.31 at ff_hot, 0.20 at ss_cold_bcs and 0.15 at tt_cold_bcs. At ss_cold every
+code is right.
 
 The former bench's dac_err_lsb (the worst transfer error from code 0 to 255 for one held
 input of 160 LSB, gain from the end points) is replaced by these figures. It read the top
