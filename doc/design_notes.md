@@ -281,10 +281,11 @@ top-plate attenuation that the dac bench measures (dac_gain_pct, 86.3 % at tt).
   1.68 ns at ss_cold.
 - What is left: at tt, ff_hot, ss_cold_bcs and tt_cold_bcs the comparator still keeps a
   trial that lies 0.15 to 0.31 LSB above the held input (the DAC bench's three levels a
-  quarter LSB below an edge each read one code high, and none at ss_cold). The readings before the edges show the trial
-  above the input, so the bias arises during the decision. The likely cause is the
-  comparator's common-mode kick, which the vrefp pmos and the vrefn nmos return at
-  different rates at 1.2 V. It is listed in `signoff/pending`.
+  quarter LSB below an edge each read one code high, and none at ss_cold). The readings
+  before the edges show the trial above the input, so the bias arises during the
+  decision. The likely cause is the comparator's common-mode kick, which the vrefp pmos
+  and the vrefn nmos return at different rates at 1.2 V. It is listed in
+  `signoff/pending`.
 
 ## SAR control and channel bench
 
