@@ -60,20 +60,16 @@ pulse read 1.42 LSB off at tt on the schematic.
 
 ### Open points
 
-- The converter reads about half an LSB high at every corner, so code_err of the sweep
-  is 0.73 to 0.91 LSB at the three corners against the limit of 1, and it reaches 1.28
-  LSB at ss, -20 C with bcs passives (`doc/records-crossings.md`). The DAC bench reads
-  dac_err_lsb of 0.52 to 1.01 at the corners and crossings. At ss_cold_bcs the channel's
-  largest errors fall on codes 113 and 85, which have bit 6 set and bit 7 clear.
+- The converter read about half an LSB high (see the note on R17 below). After the fix
+  the DAC's systematic error is 0.15 LSB or less, and code_err of the sweep is 0.60 LSB
+  at tt and 0.87 LSB at ss_cold_bcs. At ss_cold_bcs the comparator still favours keeping
+  a trial by more than 0.2 LSB, which takes the most from the 0.9 LSB target.
 - gm1 falls at most 0.92 % at 60 mV peak at the three corners and ff_hot_low, but up to
   1.28 % at the crossings with bcs rppd (gm_lin, extracted core, see the bias note below).
 - The held offset row is met with 0.27 LSB to spare, and the aux amplifiers' share is
   2.26 LSB sigma against 1.5 (see the note on the aux amplifiers' offset below).
 - Droop reads 0.73 % at tt on the extracted core against the 0.5 % stretch row, from a
   capacitance of the rising output that falls with its level (see the droop note below).
-- With the branch current restored, code_err at tt was 1.13 LSB before the converter's
-  high reading was mended (see the note on the branch current below).
-
 ## Core and bias
 
 The core is a telescopic NMOS-input Gm cell with regulated cascodes on both sides, a
@@ -237,6 +233,59 @@ top-plate attenuation that the dac bench measures (dac_gain_pct, 86.3 % at tt).
 |---|---|---|---|---|
 | 150 um select, 0.25 um a unit sampling switches | 205.0 | 0.16 | 200.2 | 0.01 |
 | 60 um select, 0.2 um a unit sampling switches, 80 um top-plate pmos | 236.3 | 0.14 | 224.2 | 0.46 |
+
+### Converter reading half an LSB high (R17, F1)
+
+- Symptom: code_err of the sweep was 0.91 LSB at tt, 1.28 LSB at ss_cold_bcs and 1.13
+  LSB at tt_cold_bcs, where an ideal quantizer reads 0.5 LSB. The former DAC bench gave
+  dac_err_lsb 0.87 at tt, but it read the top plates 160 LSB from balance, where the
+  comparator's input capacitance and its state before the first decision scale the
+  difference by about 1 %, so it could not tell an offset from a weight error.
+- Measurement: the DAC bench now lets the SAR control convert six held levels a quarter
+  LSB from a code edge and reads the top plates before every compare edge. The level of
+  each trial (the held input at which the comparator would see zero) comes from the
+  conversion that applied it, within one LSB of balance. On the former netlists the
+  offset was zero (-0.004 LSB at tt), but the levels fell short in proportion to the
+  code: 63.73 for 64, 127.60 for 128 and 191.52 for 192 at tt, about 0.26 % of the held
+  input, and 0.21 % at ss_cold_bcs. Bit 6 and bit 7 are each about 0.3 and 0.4 LSB short,
+  which is why the worst channel codes had bit 6 set.
+- Cause 1, sampling: gb_top couples into the tops through the overlap of the top-plate
+  switches while they open. The current returns through the array, the bottom plates,
+  the sampling gates and the select gates to vip and vin. With equal nmos and pmos widths
+  these gates conduct 1.8 times better at 0.47 V than at 0.77 V at tt, so at code 192 the
+  P side's bottom plates stand further from vip than the N side's from vin at the instant
+  the tops float. The error followed each term of that product at tt: 50 um top-plate
+  switches in place of 80 um gave 0.28 LSB at code 192 in place of 0.5, half the gb_top
+  slope gave 0.29, and sampling and select gates four times wider gave 0.16.
+- Cause 2, comparator memory: the kickback cascodes recharge the input pair's drains only
+  through their subthreshold tail towards vdd - Vth, so the side that fell in the last
+  decision starts the next one lower and wins more easily. At ss_cold_bcs a trial 0.8 mV
+  below the held input was decided as above it, after an opposite decision.
+- Fix:
+  - the sampling and select gates take 1.5 times as much pmos as nmos width at the same
+    total width, which puts their conductance minimum near vcmo at tt and ff_hot and
+    lowers the gate area on the integrator by 8 %;
+  - the top-plate switches are one 40 um pmos between topp and topn, in two mirrored
+    halves, with a 10 um pmos from each top to vcm. The differential tracking path keeps
+    the resistance of the former pair of 80 um devices in series, and each top carries 50
+    um of gate overlap in place of 80 um, which also raises the top-plate attenuation from
+    84.5 % to 86.2 % at tt;
+  - a 0.5 um pmos shorts the comparator's drains dip and din while clk is low.
+- Result: the DAC's own systematic error is 0.15 LSB at tt, 0.06 at ff_hot, 0.09 at
+  ss_cold_bcs and 0.20 at tt_cold_bcs, all of it weight error, with an offset under
+  0.01 LSB (`doc/records-dac.md`). code_err is 0.60 LSB at tt, 0.55 at ss_cold, 0.53 at
+  ff_hot, 0.87 at ss_cold_bcs and 0.77 at tt_cold_bcs (`doc/records-crossings.md`). The
+  droop bench holds 310.5 mV at tt against 306.8 mV before and 294.4 mV at ss_cold against
+  291.9 mV, so the input path loads the integrator less, and droop_pct fell from 0.97 to
+  0.87 % at tt and from 0.36 to 0.12 % at ss_cold. The comparator resolves half an LSB in
+  1.68 ns at ss_cold.
+- What is left: at tt, ff_hot, ss_cold_bcs and tt_cold_bcs the comparator still keeps a
+  trial that lies 0.15 to 0.31 LSB above the held input (the DAC bench's three levels a
+  quarter LSB below an edge each read one code high, and none at ss_cold). The readings
+  before the edges show the trial above the input, so the bias arises during the
+  decision. The likely cause is the comparator's common-mode kick, which the vrefp pmos
+  and the vrefn nmos return at different rates at 1.2 V. It is listed in
+  `signoff/pending`.
 
 ## SAR control and channel bench
 
