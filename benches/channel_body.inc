@@ -1,6 +1,9 @@
 .param edge = 100p
 .param tp = {20n / 3}
 .csparam overrange = {overrange}
+* A deck that stops after its first windows sets windows again after the include.
+.param windows = 10
+.csparam windows = {windows}
 
 * SUPPLY AND BIAS
 * ibias is drawn from the same supply, so power_uw counts it.
@@ -124,7 +127,7 @@ save vdd outp outn gb_top topp topn c7 c6 c5 c4 c3 c2 c1 c0 valid
 + xafe.g_rsti xafe.gb_rsti xafe.g_hold xafe.g_rstd xafe.gb_rstd xafe.g_smp xafe.gb_smp
 + xafe.g_ref7 xafe.gb_ref7
 + i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
-let periods = 10 + 4 * overrange
+let periods = windows + 4 * overrange
 let t_stop = periods * 100n + 138n
 tran 500p $&t_stop
 rusage time
@@ -132,11 +135,12 @@ meas tran supply find v(vdd) at=1n
 let vh = supply / 2
 
 * POWER
-* Currents out of each source, averaged over the ten whole periods after the first.
-meas tran i_vdd avg i(vvdd) from=100n to=1100n
-meas tran i_vrefp avg i(vvrefp) from=100n to=1100n
-meas tran i_vrefn avg i(vvrefn) from=100n to=1100n
-meas tran i_vcm avg i(vvcm) from=100n to=1100n
+* Currents out of each source, averaged over the whole periods after the first.
+let t_power = (windows + 1) * 100n
+meas tran i_vdd avg i(vvdd) from=100n to=$&t_power
+meas tran i_vrefp avg i(vvrefp) from=100n to=$&t_power
+meas tran i_vrefn avg i(vvrefn) from=100n to=$&t_power
+meas tran i_vcm avg i(vvcm) from=100n to=$&t_power
 let i_vdd_ua = -i_vdd * 1e6
 let i_vrefp_ua = -i_vrefp * 1e6
 let i_vrefn_ua = -i_vrefn * 1e6
@@ -241,7 +245,7 @@ while period <= periods
   let top_gain = (d_second - d_first) / (trial_second - 128)
   let sampled_mv = (trial_last - d_last / top_gain) * 400 / 256
 
-  if period <= 10
+  if period <= windows
     echo "window $&period level $&level tsel $&tsel valid $&valid_ok code $&code held_mv $&held_mv sampled_mv $&sampled_mv rejoin_mv $&rejoin_mv edge_to_top_ps $&edge_to_top_ps rstd_to_smp_ps $&rstd_to_smp_ps top_to_smp_ps $&top_to_smp_ps smp_to_rsti_ps $&smp_to_rsti_ps smp_to_ref_ps $&smp_to_ref_ps rsti_to_hold_ps $&rsti_to_hold_ps" >> channel.txt
   else
     echo "window $&period level $&level valid $&valid_ok code $&code held_mv $&held_mv" >> channel_range.txt

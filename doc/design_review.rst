@@ -6,8 +6,10 @@ below were shown with a failing case each. R1 to R12 come from the first review 
 plan. S1 to S6 come from a second reading of the plan and the specification. R13 to R16
 and the reopened R6 come from a review of the channel's netlists, records and waveforms,
 D1 to D4 from a review of the plan's second stage, and D5 from a review of its third
-stage. The last column names the test or run that covers each fault, and says where that
-run is not made yet. Records outside CI are in ``doc/records-*.md``.
+stage. R17 to R23 come from a release review of the built channel, F1 to F5 from a review
+of the plan's fourth stage, and R24 to R26 from a review of the release run. The last
+column names the test or run that covers each fault, and says where that run is not made
+yet. Records outside CI are in ``doc/records-*.md``.
 
 .. list-table::
    :header-rows: 1
@@ -236,3 +238,122 @@ run is not made yet. Records outside CI are in ``doc/records-*.md``.
      - dnl over 20 fixed-seed samples at every corner in CI;
        ``tests/test_converter.py::test_two_seeds_give_two_arrays``; the planted fault
        dac_unit_missing fails dnl.
+   * - R17
+     - The converter read about half an LSB high: code_err was 0.91 LSB at tt and 1.28 and
+       1.13 LSB at ss and tt, -20 C, bcs, where the function limit was missed and not
+       listed.
+     - major
+     - The DAC bench separates offset, bit weights and carry transitions from SAR
+       conversions. The top-plate coupling returned through gates that conduct unequally
+       at the two outputs' levels: the sampling and select gates take 1.5 times as much
+       pmos as nmos width, the top-plate switch is one differential 40 um pmos with 10 um
+       to vcm, and a pmos equalizes the comparator's drains while clk is low.
+     - function and function_tt at every corner in CI; the channel prints sample_err_lsb,
+       the sample taken by the DAC against the held voltage; the dac bench at the corners
+       and crossings (``doc/records-dac.md``); ``make crossings`` with the edge sweeps. The
+       comparator's remaining decision bias is listed in ``signoff/pending``.
+   * - R18
+     - Gm/C spread +20.7 % at -20 C bcs and -18.1 % at ff 85 C wcs against +17 / -10 %,
+       with the 8/8 peak before the rejoin at 386.5 of 400 mV.
+     - major
+     - The held offset is within 15 LSB, the branch current is held (R19), and full scale
+       is set again with C_int units of 16.4 um.
+     - rejoin_peak, range_top and range_bottom at every corner in CI; the channel at the
+       cold bcs crossings (``doc/records-crossings.md``).
+   * - R19
+     - The Gm branch carried 68 uA at tt, 63 at ss_cold and 73 at ff_hot against 75,
+       because the tails were mirrored from a diode at another vds.
+     - major
+     - The tails' reference has its drain held at the tails' own source node by a copy of
+       the input device with its gate on vicm, and the tails use the reference's finger
+       width.
+     - Project row branch_current (within 3 % of 7.5 x ibias) at every corner in CI, from
+       the startup bench; the crossings in ``doc/design_notes.md``.
+   * - R20
+     - The held-offset shares added to 13.1 LSB at 3 sigma against 18.4 measured, and a
+       design note blamed extraction for splitting fingers.
+     - major
+     - Every group with a mismatch draw is split (``benches/held_offset_split.py``), the
+       shares add up, the mean has no systematic part, and the note says that the kit's
+       mismatch follows total gate area.
+     - held_offset (30 samples) in CI; the split record in ``doc/records-core.md``. The
+       200-sample record at tt and the 30-sample records at ss_cold and ff_hot are not
+       made yet, and are listed.
+   * - R21
+     - The switch sweep modelled the integrator reset as 160 / 320 um, while the gate is
+       40 / 80 um (1204 ohm at ss_cold).
+     - major
+     - The sweep instantiates zardi_intcap, and the residual at release is budgeted from
+       the new record.
+     - switch_sweep at ss_cold, 1.08 V, and the residual at release in
+       ``doc/records-dac.md``: at most about 0.6 LSB, an offset, against 3.8 LSB.
+   * - R22
+     - Comments and notes did not follow the netlist (the channel deck's reltol comment,
+       the input pair's finger count).
+     - minor
+     - Both follow the netlist.
+     - Reading.
+   * - R23
+     - The skew record's 0.1 LSB target could not tell a shorter window from an overlap
+       loss at the sampling instant.
+     - minor
+     - The channel reads the sample that reached the DAC from its top plates beside the
+       held voltage, and the record compares the two with and without 30 ps of skew.
+     - ``make channel-skew`` at ss_cold and ff_hot (``doc/records-timing.md``): the
+       overlap loss is at most 0.03 LSB.
+   * - R24
+     - The held_offset row runs the core released by ideal sources, while the channel's
+       zero window read sigma 6.66 LSB against 5.3.
+     - major
+     - A record of the whole channel's first zero windows over the same 30 seeds stands
+       beside the row.
+     - held_offset in CI, and channel_zero (``benches/records.toml``) in
+       ``doc/records-core.md``.
+   * - R25
+     - The droop bench's output ended above its line at every corner: a gain that grows
+       with the output.
+     - minor
+     - The rising output loses capacitance in the converter's select gate as it nears the
+       gate's cutoff. The pmos-heavy select gate of R17 keeps more of it.
+     - droop at every corner in CI, printing the slope at the start and end of the window;
+       out_cap in ``doc/design_notes.md``. The stretch row stays missed at tt.
+   * - R26
+     - A change of tsel corrupts the window in which it falls (28.7 mV at ff_hot).
+     - major
+     - Not built yet: break-before-make select switches and tsel taken at the start of a
+       bit period. The datasheet's tester procedure discards that window.
+     - Listed in ``signoff/pending`` (tsel_changeover); no row yet.
+   * - F1
+     - An ideal quantizer already reads 0.5 LSB of code_err, so a 0.3 + 0.3 LSB budget
+       gives 1.1 LSB.
+     - major
+     - 0.2 LSB of offset and 0.2 LSB of weight error, code_err within 0.9 LSB, and a level
+       just above a code edge at the cold bcs crossings.
+     - dac bench (offset, weights, systematic error) and the edge sweeps of
+       ``make crossings`` (``doc/records-dac.md``, ``doc/records-crossings.md``).
+   * - F2
+     - A common tail under two degeneration halves costs 60 mV of headroom and adds more
+       offset than it removes.
+     - major
+     - No common tail. The tails' area on their own gate line is not built yet, since the
+       reference line is shared with every NMOS sink of the bias.
+     - held_offset in CI; the split record. Listed in ``signoff/pending`` (tail_area).
+   * - F3
+     - The plan's shares left the unassigned part out and treated the mean as random.
+     - major
+     - Sigma budget (15 - abs(mean)) / 3 less 13 %, every share measured, the mean's cause
+       named.
+     - held_offset (30 samples) in CI and the split record.
+   * - F4
+     - Holding 75 uA at every corner widens the Gm/C spread by 1 to 3 % at each end.
+     - major
+     - The branch_current row holds the mirror's accuracy, ibias stays constant, and full
+       scale is set low in its window with C_int units of 16.4 um.
+     - branch_current and rejoin_peak at every corner in CI; the channel at the cold bcs
+       crossings.
+   * - F5
+     - Once zardi_conv is drawn, every bench that instantiates the DAC, comparator or
+       drivers alone would stop or measure a schematic.
+     - major
+     - Not built yet: the converter is not drawn.
+     - The drawing's own configuration, when it lands.

@@ -44,16 +44,17 @@ xmpcas2 outp gpb yb vdd sg13_lv_pmos w=110u l=0.35u ng=22 as=22.1p ad=20.9p ps=1
 
 * PMOS SOURCES UNDER CMFB CONTROL
 * Each branch has its own supply pin, so a testbench reads its current there. Four units
-* a side at 7.37 x the CMFB load source, interdigitated like the tails. The long channel
-* lowers gm/I for a small current mismatch at the same area. The ratio is 1.3 % above the
+* a side at 7.47 x the CMFB load source, interdigitated like the tails. The long channel
+* lowers gm/I for a small current mismatch at the same area. The ratio is 2.8 % above the
 * CMFB mirror's 7.27 because the tails' matched reference raised the branch current more
-* than the CMFB tails' current, and it centres the start-up CM error over the corners.
-xmsrc1a ya vsrc vdd_a vdd sg13_lv_pmos w=30.4u l=1.2u ng=4 as=7.6p ad=5.78p ps=47.6u pd=31.92u
-xmsrc1b ya vsrc vdd_a vdd sg13_lv_pmos w=30.4u l=1.2u ng=4 as=7.6p ad=5.78p ps=47.6u pd=31.92u
-xmsrc1c ya vsrc vdd_a vdd sg13_lv_pmos w=30.4u l=1.2u ng=4 as=7.6p ad=5.78p ps=47.6u pd=31.92u
-xmsrc1d ya vsrc vdd_a vdd sg13_lv_pmos w=30.4u l=1.2u ng=4 as=7.6p ad=5.78p ps=47.6u pd=31.92u
-xmsrc2a yb vsrc vdd_b vdd sg13_lv_pmos w=30.4u l=1.2u ng=4 as=7.6p ad=5.78p ps=47.6u pd=31.92u
-xmsrc2b yb vsrc vdd_b vdd sg13_lv_pmos w=30.4u l=1.2u ng=4 as=7.6p ad=5.78p ps=47.6u pd=31.92u
-xmsrc2c yb vsrc vdd_b vdd sg13_lv_pmos w=30.4u l=1.2u ng=4 as=7.6p ad=5.78p ps=47.6u pd=31.92u
-xmsrc2d yb vsrc vdd_b vdd sg13_lv_pmos w=30.4u l=1.2u ng=4 as=7.6p ad=5.78p ps=47.6u pd=31.92u
+* than the CMFB tails' current, and it centres the start-up CM error over the corners and
+* crossings with the replica bias.
+xmsrc1a ya vsrc vdd_a vdd sg13_lv_pmos w=30.8u l=1.2u ng=4 as=7.7p ad=5.85p ps=48.1u pd=32.32u
+xmsrc1b ya vsrc vdd_a vdd sg13_lv_pmos w=30.8u l=1.2u ng=4 as=7.7p ad=5.85p ps=48.1u pd=32.32u
+xmsrc1c ya vsrc vdd_a vdd sg13_lv_pmos w=30.8u l=1.2u ng=4 as=7.7p ad=5.85p ps=48.1u pd=32.32u
+xmsrc1d ya vsrc vdd_a vdd sg13_lv_pmos w=30.8u l=1.2u ng=4 as=7.7p ad=5.85p ps=48.1u pd=32.32u
+xmsrc2a yb vsrc vdd_b vdd sg13_lv_pmos w=30.8u l=1.2u ng=4 as=7.7p ad=5.85p ps=48.1u pd=32.32u
+xmsrc2b yb vsrc vdd_b vdd sg13_lv_pmos w=30.8u l=1.2u ng=4 as=7.7p ad=5.85p ps=48.1u pd=32.32u
+xmsrc2c yb vsrc vdd_b vdd sg13_lv_pmos w=30.8u l=1.2u ng=4 as=7.7p ad=5.85p ps=48.1u pd=32.32u
+xmsrc2d yb vsrc vdd_b vdd sg13_lv_pmos w=30.8u l=1.2u ng=4 as=7.7p ad=5.85p ps=48.1u pd=32.32u
 .ends zardi_gm_stack

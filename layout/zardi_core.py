@@ -279,9 +279,9 @@ label("m2", "ya", -12.0, p_row["sd"][2])
 label("m2", "yb", 12.0, p_row["sd"][2])
 
 # CENTRE: PMOS SOURCES
-src_a = pmos("30.4u", "1.2u", 4, "vdd_a", "vsrc", "ya")
-src_b = pmos("30.4u", "1.2u", 4, "vdd_b", "vsrc", "yb")
-src_dummy = pmos("30.4u", "1.2u", 4, "vdd", "vdd", "vdd")
+src_a = pmos("30.8u", "1.2u", 4, "vdd_a", "vsrc", "ya")
+src_b = pmos("30.8u", "1.2u", 4, "vdd_b", "vsrc", "yb")
+src_dummy = pmos("30.8u", "1.2u", 4, "vdd", "vdd", "vdd")
 s0 = row(-21.86, above(p_row, 5), [src_dummy, src_a, src_b, src_b, src_a, src_dummy], ["ya", "yb", "vdd_a", "vdd_b", "vdd"], ["vsrc"],
          tap="n", well=True)
 s1 = row(-21.86, above(s0, 5), [src_dummy, src_b, src_a, src_a, src_b, src_dummy], ["yb", "ya", "vdd_b", "vdd_a", "vdd"], ["vsrc"],

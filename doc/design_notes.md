@@ -503,6 +503,33 @@ that were run: cmfb_pm is 57.8 degrees at ff_hot (57.3 before) and boost_pm 52.4
 at ss_cold (56.5 before), both `signoff sim signoff/zardi.toml BENCH --corner CORNER` on
 the extracted core.
 
+### Start-up CM with the replica bias and the matched tail reference
+
+- Symptom: with the replica bias and the matched tail reference together, the startup
+  bench's cm_err read 20.5 mV at ss_cold against 20, with 1.1 mV at tt and 10.9 mV at
+  ff_hot (PMOS sources 30.4 um, extracted core). The outputs ended 20.5 mV below vcmo at
+  ss_cold and 10.9 mV above it at ff_hot.
+- Cause: the two changes were trimmed apart. The replica bias was centred with the old
+  branch current, and the 30.4 um sources were centred with the old bias. The CMFB tails
+  still do not sit at the Gm tails' vds (above), so the balance moves over the corners.
+- Fix: PMOS sources at 30.8 um a unit, 7.47 times the CMFB load source. The start-up
+  error then stays within 15 mV at the corners and the crossings that move it most
+  (`signoff sim signoff/zardi.toml startup --corner CORNER` and `signoff sim
+  benches/crossings.toml startup --corner CORNER`, extracted core):
+
+| PMOS sources | tt | ss_cold | ff_hot | ss_cold_bcs | tt_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|---|
+| 30.4 um, cm_err_mv | 1.1 | 20.5 | 10.9 | - | - | - |
+| 30.6 um, cm_err_mv | - | 20.4 | 6.5 | - | - | - |
+| 30.8 um, cm_err_mv | 2.3 | 14.9 | 11.6 | 2.1 | 3.6 | 9.3 |
+| 30.8 um, branch_current_pct | -0.99 | -1.37 | +1.02 | -1.24 | -1.13 | +0.80 |
+
+  The start-up error does not move monotonically with the width at ff_hot, because what
+  it reads at the end of the first window is the CMFB's settling as much as its balance.
+  Setting the CMFB's own balance against the restored branch current (CMFB tails
+  cascoded by copies of the input device, with the load ratio set again) would remove the
+  trim, and stays open.
+
 ### Gm/C spread and full scale with the branch current held
 
 The bench supplies ibias (10 uA at every corner), so with the matched reference the
