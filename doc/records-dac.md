@@ -186,3 +186,17 @@ v50 is the differential output 50 ns after the reset opens (300 mV intended).
 With the former input path (150 um select switches, 0.25 um a unit sampling switches) v50
 was 205.0 mV at tt and 200.2 mV at ss_cold, with droop_pct 0.16 and 0.01.
 At ff_hot the droop bench gives v50 253.1 mV and droop_pct 0.06 with the new input path.
+
+After the converter fix of R17 (sampling and select gates 1.5 pmos to nmos at the same
+total width, differential top-plate switch), with the extracted core:
+
+    signoff sim signoff/zardi.toml droop --corner CORNER
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| droop v50 (mV) | 311.9 | 306.3 |
+| droop.held_mv | 310.5 (306.8 before) | 294.4 (291.9 before) |
+| droop.droop_pct | 0.87 (0.97 before) | 0.12 (0.36 before) |
+
+The drv bench at tt after the fix (`signoff sim signoff/zardi.toml drv --corner tt`, schematic)
+gives nov_min_ps 279, drv_decision_errors 0, drv_kick_mv 0.75 and drv_power_uw 27.6.
