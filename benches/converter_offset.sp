@@ -112,11 +112,12 @@ rshortn vcmo inn_h 2k
 
 * ACCURACY
 * XSPICE devices drop the truncation-error tolerance to 1. The bridges carry only clean
-* logic edges, so the usual analog value of 7 is kept. reltol is relaxed to 5e-4, which
-* nearly halves the run. At 1e-3 one mismatch sample in 30 (seed 19) stopped on a compare
-* edge with a timestep too small, and trap at 1e-3 gave codes that were not monotonic in
-* the held level.
-.options xtrtol=7 reltol=5e-4
+* logic edges, so the usual analog value of 7 is kept. reltol is relaxed to 3e-4, which
+* nearly halves the run. With the drain equalizer of zardi_comp one sample in 30 (seed 10)
+* stopped on a time step at 5e-4 and ran at 4e-4 and 3e-4 with the same offset. At 1e-3
+* seed 19 stopped too, and trap at 1e-3 gave codes that were not monotonic in the held
+* level.
+.options xtrtol=7 reltol=3e-4
 
 .control
 set num_threads=1

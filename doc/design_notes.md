@@ -66,10 +66,12 @@ pulse read 1.42 LSB off at tt on the schematic.
   a trial by more than 0.2 LSB, which takes the most from the 0.9 LSB target.
 - gm1 falls at most 0.92 % at 60 mV peak at the three corners and ff_hot_low, but up to
   1.28 % at the crossings with bcs rppd (gm_lin, extracted core, see the bias note below).
-- The held offset row is met with 0.27 LSB to spare, and the aux amplifiers' share is
-  2.26 LSB sigma against 1.5 (see the note on the aux amplifiers' offset below).
-- Droop reads 0.73 % at tt on the extracted core against the 0.5 % stretch row, from a
+- The held_offset row reads 12.9 LSB at 3 sigma on its core bench, but the whole
+  channel's zero window reads 17.1 LSB over the same seeds (R24, see the held-offset note
+  below), and the aux amplifiers' share is 2.26 LSB sigma against 1.5.
+- Droop reads 0.58 % at tt on the extracted core against the 0.5 % stretch row, from a
   capacitance of the rising output that falls with its level (see the droop note below).
+
 ## Core and bias
 
 The core is a telescopic NMOS-input Gm cell with regulated cascodes on both sides, a
@@ -661,10 +663,25 @@ The table of shares is in `records-core.md` (held-offset split).
 - The aux amplifiers' share here is that of the present zardi_boostn and zardi_boostp.
   Their larger mirror devices and vds margin are not in this netlist.
 
-The row stays missed at 17.5 LSB (attempt 11) and is listed in `signoff/pending`. Reaching
-the budget needs the tails' area on a gate line of their own (above), and the input
-pair's share, which is more than twice what the plan assumed, needs its own record and a
-route of its own.
+Attempt 11 was missed at 17.5 LSB. With the aux amplifiers' new mirrors, the replica
+bias and the matched tail reference together (attempt 12, PMOS sources 30.4 um), the row
+reads 12.9 LSB (mean +0.35, sigma 4.18, `signoff sim signoff/zardi.toml held_offset
+--corner tt --samples 30`, extracted core), so the aux amplifiers' share fell as the split
+of attempt 7 showed.
+
+The row's figure must also stand for the channel's own window (R24). channel_zero
+(`benches/channel_zero.sp`) runs the whole channel, with the drivers, the DAC's reset and
+rejoin, the comparator and the SAR control, for two windows at zero input, and reads
+the held output at the sampling instant. Over the same 30 seeds at tt (`signoff sim
+benches/records.toml channel_zero --corner tt --samples 30`, extracted core, PMOS sources
+30.8 um) the second window reads mean -0.06 and sigma 5.69 LSB, 17.1 LSB at 3 sigma, and
+the first window the same. The channel's sigma is 36 % above the core bench's, twice the
+combined uncertainty of two 30-sample sigmas, so the core bench leaves out terms that the
+channel's window has, most likely the DAC's reset and rejoin through mismatched switches.
+By the budget, which holds for the larger of the two, the held offset is not met in the
+channel's window. It is listed in `signoff/pending` (held_offset_window), with the
+tails' area on a gate line of their own (above) and the input pair's share as the next
+routes, and a core bench that carries the DAC's reset and rejoin as the next record.
 
 ### Converter offset (R15)
 
@@ -682,6 +699,11 @@ route of its own.
   the offset reads from -4.25 to 3.25 LSB, sigma 2.23 LSB, and 6.8 LSB at 3 sigma
   (`signoff sim signoff/zardi.toml converter_offset --corner tt --samples 30`, schematic
   of the DAC, comparator and drivers). All 30 samples ran to the end.
+- Symptom: after the comparator's drain equalizer (R17), sample 10 of 30 stopped with a
+  time step too small at 280 ns, on a compare edge, so the row could not be judged. The
+  other 29 read mean 0.40 and sigma 1.88 LSB.
+- Fix: the deck's reltol went from 5e-4 to 3e-4. Seed 10 then runs to the end at 4e-4 and
+  at 3e-4 with the same offset (-2.75 LSB) and about the same run time.
 
 ### Output CM offset at the passive crossings
 
@@ -863,6 +885,12 @@ route of its own.
   highest. The locked row holds there, and the stretch row needs the converter's input
   path to keep its capacitance over the swing, for example a pmos-heavy select gate
   whose channel grows as the nmos channel shrinks.
+- With the converter's pmos-heavy sampling and select gates (R17), the branch current
+  restored and the C_int units at 16.4 um, droop reads 0.58 % at tt, 0.18 % at ss_cold and
+  0.08 % at ff_hot, with the slope rising 1.7 % over the window at tt, and 1.68 % at
+  ss_cold_bcs and 1.65 % at tt_cold_bcs (`signoff sim signoff/zardi_core.toml droop` and
+  `signoff sim benches/crossings.toml droop`, extracted core). The stretch row is still
+  missed at tt.
 
 ## Error model
 

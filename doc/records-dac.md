@@ -6,6 +6,8 @@ Every switch of the DAC, and the integrator's reset gate, must conduct at its si
 level in the slowest corner. The switch_sweep bench holds 1 mV across each switch, with
 its gate at the on level, and sweeps the signal from 0.40 to 0.85 V. The bottom-plate switches are taken at the size
 of one 16-unit group (bit 4), and the top-plate and input-select switches at full size.
+The top-plate column is one of the two 10 um pmos from a top plate to vcm, the sampling
+and select gates have 1.5 times as much pmos as nmos width.
 The integrator's reset gate is zardi_intcap itself (schematic, 40 um nmos and 80 um pmos,
 both l=0.13u), so the record follows the netlist. The table was made with:
 
@@ -15,16 +17,16 @@ Conductance in uS:
 
 | Level (mV) | Input (smp) | DAC reset | vrefp pmos | vrefn nmos | Mid-scale pmos | Top plate | Input select | Integrator reset |
 |---|---|---|---|---|---|---|---|---|
-| 400 | 901 | 410 | 0.043 | 294 | 2.9 | 12.9 | 18096 | 7891 |
-| 450 | 648 | 289 | 0.3 | 148 | 14.2 | 86.3 | 13216 | 4297 |
-| 500 | 421 | 182 | 2.0 | 53.7 | 56.7 | 482 | 8782 | 1831 |
-| 550 | 240 | 99.2 | 11.7 | 11.8 | 157 | 1728 | 5178 | 831 |
-| 600 | 143 | 59.7 | 45.4 | 1.8 | 317 | 3965 | 3105 | 1506 |
-| 650 | 157 | 74.2 | 110 | 0.25 | 521 | 6944 | 3080 | 3450 |
-| 700 | 249 | 124 | 198 | 0.035 | 751 | 10395 | 4685 | 6147 |
-| 750 | 374 | 188 | 299 | 0.0047 | 996 | 14097 | 6972 | 9283 |
-| 800 | 510 | 257 | 409 | 0.00065 | 1245 | 17876 | 9490 | 12652 |
-| 850 | 649 | 328 | 521 | 8.9e-05 | 1491 | 21611 | 12081 | 16108 |
+| 400 | 699 | 410 | 0.0435 | 294 | 2.9 | 6.4 | 14384 | 7891 |
+| 450 | 499 | 289 | 0.299 | 148 | 14.2 | 43.1 | 10492 | 4297 |
+| 500 | 321 | 182 | 2.0 | 53.7 | 56.7 | 241 | 6973 | 1831 |
+| 550 | 186 | 99.2 | 11.7 | 11.8 | 157 | 864 | 4198 | 831 |
+| 600 | 131 | 59.7 | 45.4 | 1.8 | 317 | 1983 | 2878 | 1506 |
+| 650 | 178 | 74.2 | 110 | 0.254 | 521 | 3472 | 3484 | 3450 |
+| 700 | 298 | 124 | 198 | 0.0347 | 751 | 5198 | 5592 | 6147 |
+| 750 | 447 | 188 | 299 | 0.00475 | 996 | 7048 | 8366 | 9283 |
+| 800 | 610 | 257 | 409 | 0.000649 | 1245 | 8938 | 11395 | 12652 |
+| 850 | 777 | 328 | 521 | 8.93e-05 | 1491 | 10805 | 14506 | 16108 |
 
 Each switch works at its own level: the input and reset switches from 0.45 to 0.85 V,
 the vrefp pmos at 0.8 V, the vrefn nmos at 0.4 V, and the mid-scale and top-plate
@@ -33,18 +35,18 @@ group switch) at those levels:
 
 | Figure | Value at ss_cold | Meaning |
 |---|---|---|
-| tau_smp_ps | 224 | input switch, worst from 0.45 to 0.85 V |
+| tau_smp_ps | 245 | input switch, worst from 0.45 to 0.85 V |
 | tau_rst_ps | 536 | DAC reset, worst from 0.45 to 0.85 V, against a 5 ns reset phase |
 | tau_refp_ps | 78 | vrefp pmos at 0.8 V |
 | tau_refn_ps | 109 | vrefn nmos at 0.4 V |
 | tau_zer_ps | 101 | mid-scale pmos at 0.6 V |
-| g_top_us | 3965 | top-plate pmos at 0.6 V (about 250 ohm, 0.15 ns on the array) |
-| g_sel_min_us | 3080 | input select, worst from 0.45 to 0.85 V |
+| g_top_us | 1983 | top-plate pmos to vcm at 0.6 V |
+| g_sel_min_us | 2878 | input select, worst from 0.45 to 0.85 V |
 | g_int_min_us | 831 | integrator reset gate, worst from 0.45 to 0.85 V (at 0.55 V) |
 | r_int_max_ohm | 1204 | the same as a resistance |
 
 The weakest point is the input transmission gate near 0.6 V, where both of its devices
-are close to threshold. Its 224 ps is about 1.5 % of the 15 ns sampling phase.
+are close to threshold. Its 245 ps is about 1.6 % of the 15 ns sampling phase.
 
 The integrator's reset gate is weakest at 0.55 V, close to the output common mode, where
 it gives 1204 ohm (104 ohm at tt and 40 ohm at ff_hot from the same bench). An earlier
