@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
-.PHONY: all rtl flow layout layout-png plots test pytest signoff $(SIGNOFF_RUNS) channel-range channel-phase channel-skew channel-edge crossings model-transfer model-mismatch clean
+.PHONY: all rtl flow layout layout-png plots test pytest signoff $(SIGNOFF_RUNS) channel-range channel-phase channel-skew channel-edge channel-zero crossings model-transfer model-mismatch clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/zardi.toml channel --corner tt --samples 0
@@ -48,7 +48,8 @@ pytest:
 signoff: layout
 	@$(MAKE) --no-print-directory -k -j 2 -O $(SIGNOFF_RUNS)
 
-signoff-%: layout
+# A static pattern, since make looks up no implicit rule for a phony target.
+$(SIGNOFF_RUNS): signoff-%: layout
 	$(SIGNOFF) run signoff/$*.toml
 
 # RECORDS OUTSIDE CI
@@ -68,6 +69,10 @@ channel-skew: rtl
 
 channel-edge: rtl
 	$(SIGNOFF) sim benches/records.toml channel_edge --corner ss_cold --samples 0
+
+# The held offset in the channel's own window, beside the held_offset row's core bench.
+channel-zero: rtl layout
+	$(SIGNOFF) sim benches/records.toml channel_zero --corner tt --samples 30
 
 # Each block's shortest bench at the crossings and the three corners, one bench at a time,
 # then the channel and the sweep with a level just above a code edge at the two cold bcs crossings.

@@ -139,6 +139,7 @@ Two commands do the set-up and the work on a fresh machine with the tools below:
 | `make channel-range` | a record outside CI: the sweep at the typical corner followed by windows at 1.5 and 2.5 times full scale and at zero, where the codes must clamp at 255 above the span and read 0 at zero, without wrapping |
 | `make channel-phase` | the sweep at the typical corner with the pulse train moved by half a pulse period, so every window ends in the middle of a pulse (CI runs it at every corner) |
 | `make channel-skew` | a record outside CI: the sweep at ss_cold and ff_hot with the top-plate control 30 ps late and 30 ps early against the other switch controls |
+| `make channel-zero` | a record outside CI: the whole channel's first two windows at zero input over 30 fixed-seed mismatch samples at tt, beside the held_offset row's core bench (`doc/records-core.md`) |
 | `make channel-edge` | a record outside CI: the sweep at ss_cold scaled so that one level holds 0.3 LSB above a code edge |
 | `make model-transfer` | a record outside CI: the model fitted at tt, ss_cold and ff_hot from its block runs, and its transfer over all 256 codes (`doc/records-model.md`) |
 | `make model-mismatch` | a record outside CI: the held offset and the 1/8 code of the model over 200 mismatch samples at tt, each sample's Gm cell and comparator fitted from its own block runs (`doc/records-model.md`) |
