@@ -227,7 +227,10 @@ wrdata load_alone.txt v(outp, outn)"""
 TOP_DECK = """ZARDI noise: DAC top plates
 .include "{header}"
 .include "{netlist}"
-.option sparse
+* The comparator in reset leaves its tail node floating, and with the drain equalizer the
+* operating point found no solution at tt. 1 Tohm on every node gives it one and moves
+* the impedance at the top plates by 0.1 % against their 1 Gohm.
+.option sparse rshunt=1e12
 
 * SUPPLY, REFERENCES AND HELD INPUT
 vsup vdd 0 {{vdd}}

@@ -892,6 +892,28 @@ routes, and a core bench that carries the DAC's reset and rejoin as the next rec
   `signoff sim benches/crossings.toml droop`, extracted core). The stretch row is still
   missed at tt.
 
+## Whole run
+
+### Flow stopped under a parallel make
+
+- Symptom: with pytest and both sign-off runs started side by side by `make test`, the
+  sar_flow bench stopped with "No rule to make target ... 2_1_floorplan.sdc", and its four
+  rows could not be judged.
+- Cause: the flow's make inherited the job server and -k of the calling make through
+  MAKEFLAGS and ran its stages out of order.
+- Fix: `flow/run_flow.sh` starts the flow's make without MAKEFLAGS, MFLAGS and MAKELEVEL.
+
+### Noise deck without an operating point at tt
+
+- Symptom: the noise bench's top-plate deck found no DC operating point at tt, so dr and
+  dr_stretch could not be judged there, after the comparator gained its drain equalizer.
+- Cause: in reset the comparator's tail node floats, and with the equalizer joining its
+  drains the Newton iteration and every stepping method failed. ngspice then falls back
+  to a transient operating point, which the noise script rejects.
+- Fix: 1 Tohm from every node to ground (rshunt) in that deck alone, which leaves the top
+  plates' 1 Gohm and their impedance at 1 to 10 MHz as they were. dr at tt is 52.44 dB
+  (`signoff sim signoff/zardi.toml noise --corner tt`).
+
 ## Error model
 
 ### Capacitance after the rejoin read too early
