@@ -228,9 +228,10 @@ TOP_DECK = """ZARDI noise: DAC top plates
 .include "{header}"
 .include "{netlist}"
 * The comparator in reset leaves its tail node floating, and with the drain equalizer the
-* operating point found no solution at tt. 1 Tohm on every node gives it one and moves
-* the impedance at the top plates by 0.1 % against their 1 Gohm.
-.option sparse rshunt=1e12
+* operating point found no solution at tt. 10 Gohm on every node gives it one at every
+* corner (1 Tohm did not at ff_hot) and moves the attenuation and the top plates'
+* impedance by about 0.1 % at 1 MHz.
+.option sparse rshunt=1e10
 
 * SUPPLY, REFERENCES AND HELD INPUT
 vsup vdd 0 {{vdd}}

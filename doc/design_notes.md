@@ -604,6 +604,8 @@ much about one time in ten.
 | 9 | tails 4 x 240/2 um a side and xmref 128/2 um, eight times the area at the same length | not run | no, see below |
 | 10 | matched-vds tail reference, tails 3 x 40/2 um a side, PMOS sources 30.4 um, C_int units 15.9 um | 17.7 (extracted, mean -1.2, sigma 5.51) (earlier aux amplifiers) | yes |
 | 11 | as 10, C_int units 16.4 um for full scale | 17.5 (extracted, mean +1.1, sigma 5.48) | yes |
+| 12 | 7, 10 and 11 together | 12.9 (extracted, mean +0.35, sigma 4.18) | yes |
+| 13 | as 12, PMOS sources 30.8 um for the start-up CM | 13.6 (extracted, mean -0.69, sigma 4.30, the CI run of 2026-12-26) | yes |
 
 Attempt 5 is `signoff sim signoff/zardi.toml held_offset --corner tt` on the
 commit that added it, and attempts 6 and 7 are described in "Aux amplifiers' offset"
@@ -675,8 +677,8 @@ rejoin, the comparator and the SAR control, for two windows at zero input, and r
 the held output at the sampling instant. Over the same 30 seeds at tt (`signoff sim
 benches/records.toml channel_zero --corner tt --samples 30`, extracted core, PMOS sources
 30.8 um) the second window reads mean -0.06 and sigma 5.69 LSB, 17.1 LSB at 3 sigma, and
-the first window the same. The channel's sigma is 36 % above the core bench's, twice the
-combined uncertainty of two 30-sample sigmas, so the core bench leaves out terms that the
+the first window the same. The channel's sigma is 32 % above the core bench's on the same
+design (sigma 4.30 LSB in CI), about twice the combined uncertainty of two 30-sample sigmas, so the core bench leaves out terms that the
 channel's window has, most likely the DAC's reset and rejoin through mismatched switches.
 By the budget, which holds for the larger of the two, the held offset is not met in the
 channel's window. It is listed in `signoff/pending` (held_offset_window), with the
@@ -910,9 +912,11 @@ routes, and a core bench that carries the DAC's reset and rejoin as the next rec
 - Cause: in reset the comparator's tail node floats, and with the equalizer joining its
   drains the Newton iteration and every stepping method failed. ngspice then falls back
   to a transient operating point, which the noise script rejects.
-- Fix: 1 Tohm from every node to ground (rshunt) in that deck alone, which leaves the top
-  plates' 1 Gohm and their impedance at 1 to 10 MHz as they were. dr at tt is 52.44 dB
-  (`signoff sim signoff/zardi.toml noise --corner tt`).
+- Fix: a shunt from every node to ground (rshunt) in that deck alone. 1 Tohm found the
+  operating point at tt but not at ff_hot in the next whole run, and 10 Gohm finds it at
+  all three corners, with the attenuation and the top plates' impedance moved by about
+  0.1 % at 1 MHz. dr is 52.46, 52.91 and 51.78 dB at tt, ss_cold and ff_hot (`signoff sim
+  signoff/zardi.toml noise --corner CORNER`, model).
 
 ## Error model
 

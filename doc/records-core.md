@@ -177,15 +177,17 @@ signoff sim benches/records.toml channel_zero --corner tt --samples 30
 
 channel_zero runs the whole channel (extracted core, the other blocks as schematics, the
 SAR control in Icarus) for two windows at zero input and reads the held differential output
-when the top-plate gate crosses mid-supply. Beside it, the held_offset row's core bench on
-the same design before the PMOS sources went from 30.4 to 30.8 um:
+when the top-plate gate crosses mid-supply. Beside it, the held_offset row's core bench
+over the same seeds, before the PMOS sources went from 30.4 to 30.8 um and in the CI run
+of 2026-12-26 with 30.8 um, the design of the channel_zero record:
 
 | Bench, 30 samples at tt | Mean (LSB) | Sigma (LSB) | 3 sigma about the mean (LSB) |
 |---|---|---|---|
-| held_offset (core, ideal release, DAC joined) | +0.35 | 4.18 | 12.9 |
+| held_offset (core, ideal release, DAC joined), 30.4 um sources | +0.35 | 4.18 | 12.9 |
+| held_offset, 30.8 um sources (CI) | -0.69 | 4.30 | 13.6 |
 | channel_zero, first window | -0.07 | 5.69 | 17.1 |
 | channel_zero, second window | -0.06 | 5.69 | 17.1 |
 
-The channel's sigma is 36 % above the core bench's, about twice the combined uncertainty
-of the two estimates, so the core bench does not stand for the channel's window, and the
+The channel's sigma is 32 % above the core bench's on the same design, about twice the
+combined uncertainty of the two estimates, so the core bench does not stand for the channel's window, and the
 held offset is judged by the larger figure.

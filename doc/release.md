@@ -1,35 +1,95 @@
 # Release run
 
-`signoff run --release` was run once on each configuration on 2026-12-25, on a clean
-clone of the repository at the state that holds this file, after `make rtl layout`.
+The release record comes from the whole of CI on a clean clone, `.ci/run` with an empty
+HOME, which runs `signoff run` on both configurations:
 
 ```
-signoff run signoff/zardi_core.toml --release
-signoff run signoff/zardi.toml --release
+git clone REPOSITORY zardi-ci && cd zardi-ci && HOME=$(mktemp -d) bash .ci/run
 ```
 
-| Configuration | Verdict | Wall time |
+`signoff run --release`, which lets no item stand open on `signoff/pending`, was not run
+this time. No row of `signoff/zardi.toml` is on the pending list, so CI's verdict is the
+one that the release bars would give, unless a design target under a key with no colon
+counts against a release.
+
+zardi failed on one item: dr could not be judged, because the noise bench's top-plate deck
+found no operating point at ff_hot (32 of 33 items passed). The deck's shunt was changed
+from 1 Tohm to 10 Gohm after the run, and `signoff sim signoff/zardi.toml noise --corner
+CORNER` then gives 52.46, 52.91 and 51.78 dB at tt, ss_cold and ff_hot (model). The whole
+run was not made again on the commit with that change, so the next CI run is the first
+whole run of it.
+
+| Configuration | Last line | Run |
 |---|---|---|
-| zardi_core | SIGNOFF PASS: lock, pex, lvs, drc, spec (5 of 5) and faults (2 of 2) passed | about 70 s |
-| zardi | SIGNOFF FAIL: lock and faults (2 of 2) passed; spec failed, 31 of 32 items passed | 1831 s |
+| zardi_core | SIGNOFF PASS zardi_core: 6 passed; not applicable: lef, rebuilt, goals | run 2 of `ci-time.md` (commit 9c5b097) |
+| zardi | SIGNOFF FAIL zardi (not signed off): 2 passed; failed: spec | run 2 of `ci-time.md` (commit 9c5b097) |
 
-The release run judges every row as CI does, but lets no row stand open on
-`signoff/pending`. The one item that failed:
+## Rows of zardi
 
-| Row | Limit | Figure | Reason it stands |
+Every figure comes from the extracted core with the other blocks as schematics, the model
+or a logic simulation, as the README's results table says for each row. The margin is the
+distance from the worst figure to the limit, in the row's unit.
+
+| Row | Limit | Figure | Unit | Where | Margin | Status |
+|---|---|---|---|---|---|---|
+| droop | at most 2 | 0.64182 | % | tt | 1.358 | met |
+| droop_stretch | at most 0.5 | 0.64182 | % | tt | -0.1418 | missed (stretch) |
+| gm_gain | at least 55 | 78.669 | dB | ff_hot | 23.67 | met |
+| swing | at least 400 | 475 | mV | ss_cold | 75 | met |
+| cmfb_pm | at least 50 | 57.169 | deg | ff_hot | 7.169 | met |
+| boost_pm | at least 45 | 51.678 | deg | ss_cold | 6.678 | met |
+| startup | at most 20 | 14.896 | mV | ss_cold | 5.104 | met |
+| function_tt | at most 1 | 0.6808 | LSB | tt | 0.3192 | met |
+| function | at most 1 | 0.6808 | LSB | tt | 0.3192 | met |
+| inl_tt | at most 2 | 0.57143 | LSB | tt | 1.429 | met |
+| inl | at most 3 | 0.85714 | LSB | ff_hot | 2.143 | met |
+| inl_mismatch | at most 3 | 0.85714 | LSB | tt sample 3 | 2.143 | met |
+| power | at most 350 | 325.16 | uW | tt | 24.84 | met |
+| model_agree | at most 1 | 1 | LSB | tt | 0 | met |
+| dnl | at most 0.7 | 0.1922 | LSB | tt sample 7 | 0.5078 | met |
+| dr | at least 45 |  | dB |  |  | not measured |
+| dr_stretch | at least 48 |  | dB |  |  | not measured (stretch) |
+| sar_bench | at most 0 | 0 |  | tt | 0 | met |
+| sar_bench_cases | at least 256 | 266 |  | tt | 10 | met |
+| sar_reset | at most 0 | 0 |  | tt | 0 | met |
+| sar_route | at most 0 | 0 |  | tt | 0 | met |
+| sar_setup | at least 0 | 1.491 | ns | tt | 1.491 | met |
+| sar_hold | at least 0 | 0.124 | ns | tt | 0.124 | met |
+| sar_derate | at least 5 | 5 | % | tt | 0 | met |
+| range_top | at most 239 | 195 |  | ff_hot | 44 | met |
+| range_bottom | at least 16 | 23 |  | tt | 7 | met |
+| full_scale | at least 182, at most 202 | 188 |  | tt | 6 | met |
+| rejoin_peak | at most 400 | 326.96 | mV | ff_hot | 73.04 | met |
+| function_phase | at most 1 | 0.88304 | LSB | ss_cold | 0.117 | met |
+| startup_aux | at most 50 | 4.0487 | mV | ss_cold | 45.95 | met |
+| startup_branch | at most 20 | 1.3659 | % | ss_cold | 18.63 | met |
+| test_path | at most 1 | 0.5 | LSB | tt | 0.5 | met |
+| held_offset | at least -15, at most 15 | -13.594 | LSB | tt, 3sigma of 30 samples | 1.406 | met |
+| converter_offset | at least -8, at most 8 | 6.0832 | LSB | tt, 3sigma of 30 samples | 1.917 | met |
+| branch_current | at least -3, at most 3 | -1.3659 | % | ss_cold | 1.634 | met |
+
+The stretch row droop_stretch is missed at tt (0.64 % against 0.5 %) and dr_stretch is
+not measured in that run (51.78 dB worst, ff_hot, model, from the runs after the fix). Stretch rows gate nothing.
+
+## Rows of zardi_core
+
+| Row | Limit | Figure | Where |
 |---|---|---|---|
-| held_offset (project row) | 3 sigma at most 15 LSB over 30 samples at tt | -17.75 LSB (mean -1.8, sigma 5.3), extracted core | The tails, the input pair and the aux amplifiers give about equal shares of the offset. Four recorded attempts (`design_notes.md`, Held offset) left it out of reach without giving back droop or the N boost loop's margin. The model over 200 samples gives 17.2 LSB (`records-model.md`). |
+| droop | at most 2 % | 0.64 % | tt |
+| lub_tie_distance | at most 20 um | 12.5 um | layout |
+| wide_metal_spacing | 0 places | 0 | layout |
+| port_labels | 0 ports | 0 | layout |
 
-No row carries out_of_reach, so held_offset fails a release. Every other row of
-`signoff/zardi.toml`, the locked rows included, was met at every corner it names. The stretch
-rows are printed and do not gate: dr_stretch is met (51.66 dB worst, ff_hot, model) and
-droop_stretch is missed (0.965 % at tt against 0.5, extracted core).
+DRC and LVS pass, and both planted faults of the configuration are caught.
 
-The design targets on `signoff/pending` under keys with no colon have no row, so the
-release run does not judge them; they still stand:
+## What stands in the way of a release that means what it says
 
-| Target | Best figure | Reason |
-|---|---|---|
-| gm_linearity | gm1 falls 1.05 % at 60 mV peak at ss_cold against the 1 % budget | The input pair's compression at the slow corner; 0.87 to 0.92 % at tt and ff_hot (gm_lin, extracted core). |
-| crossing_startup | cm_err 38.4 mV at ss_cold with bcs passives against 20 | The vcmo divider's current follows the rppd corner and moves vrp; two bias attempts were reverted (`design_notes.md`, Output CM offset at the passive crossings). |
-| crossing_skew | code_err moves 0.17 LSB at ss_cold with 30 ps of skew against 0.1 | A later reset release shortens a window that starts in a pulse (`records-timing.md`). |
+- The held_offset row is met on its core bench (1.41 LSB of margin), but the whole
+  channel's zero window reads 17.1 LSB at 3 sigma over the same seeds (R24,
+  `records-core.md`), so the held offset is not met in the channel's own window. It is
+  listed in `signoff/pending` as held_offset_window.
+- The design targets under keys with no colon in `signoff/pending` have no row: the
+  tails' area and the aux amplifiers' share of the offset, gm linearity at the bcs
+  crossings, the comparator's decision bias, the crossings not run again on this design,
+  the test-pin changeover, the records of the held offset at 200 samples and at ss_cold
+  and ff_hot, and the CI time.
