@@ -4,21 +4,38 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
-.PHONY: all rtl flow layout layout-png plots test pytest signoff $(SIGNOFF_RUNS) channel-range channel-phase channel-skew channel-edge channel-zero crossings model-transfer model-mismatch clean
+.PHONY: all rtl flow gates layout layout-png plots test pytest signoff $(SIGNOFF_RUNS) channel-range channel-phase channel-skew channel-edge channel-zero sar-power crossings model-transfer model-mismatch clean
 
-all: rtl
+all: rtl gates
 	$(SIGNOFF) sim signoff/zardi.toml channel --corner tt --samples 0
 
 # SAR CONTROL FOR D_COSIM
 rtl: build/rtl/zardi_sar
 
-build/rtl/zardi_sar: rtl/zardi_sar.sv
+build/rtl/zardi_sar: rtl/zardi_sar.sv rtl/zardi_clock_gate.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $^
 
 # STOCK OPENROAD FLOW
-flow:
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/zardi_sar/base
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+flow: $(FLOW_RESULTS)/6_final.v
+
+$(FLOW_RESULTS)/6_final.v: rtl/zardi_sar.sv flow/zardi_clock_gate.v flow/config.mk flow/zardi_sar.sdc \
+		flow/make_tracks.tcl flow/fastroute.tcl flow/corner_report.tcl flow/run_flow.sh
 	flow/run_flow.sh build/flow
+
+# SAR CONTROL ON TRANSISTORS
+# The routed netlist with its wiring capacitance, which the channel's power bench simulates.
+gates: build/flow/zardi_sar_gates.spice
+
+build/flow/zardi_sar_gates.spice: $(FLOW_RESULTS)/6_final.v flow/gates_spice.py
+	TMPDIR=/tmp yosys -q -p "read_liberty -lib $(LIBERTY); read_verilog $<; hierarchy -top zardi_sar; \
+		write_json build/flow/zardi_sar_routed.json"
+	$(PYTHON) flow/gates_spice.py build/flow/zardi_sar_routed.json $(FLOW_RESULTS)/6_final.spef \
+		--cells $(STDCELL)/spice/sg13g2_stdcell.spice -o $@
 
 # DRAWN CORE
 layout: build/layout/zardi_core.gds
@@ -39,17 +56,17 @@ plots:
 # TESTS
 # pytest and each configuration's sign-off run side by side, each printing its output
 # as one block when it ends; -k lets every run finish when another one fails.
-test: rtl layout
+test: rtl layout gates
 	@$(MAKE) --no-print-directory -k -j 3 -O pytest $(SIGNOFF_RUNS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout gates
 	@$(MAKE) --no-print-directory -k -j 2 -O $(SIGNOFF_RUNS)
 
 # A static pattern, since make looks up no implicit rule for a phony target.
-$(SIGNOFF_RUNS): signoff-%: layout
+$(SIGNOFF_RUNS): signoff-%: layout gates
 	$(SIGNOFF) run signoff/$*.toml
 
 # RECORDS OUTSIDE CI
@@ -73,6 +90,10 @@ channel-edge: rtl
 # The held offset in the channel's own window, beside the held_offset row's core bench.
 channel-zero: rtl layout
 	$(SIGNOFF) sim benches/records.toml channel_zero --corner tt --samples 30
+
+# The routed SAR control's power with the decisions flipping, held low and held high.
+sar-power: gates
+	$(SIGNOFF) sim benches/records.toml sar_power --corner tt
 
 # Each block's shortest bench at the crossings and the three corners, one bench at a time,
 # then the channel and the sweep with a level just above a code edge at the two cold bcs crossings.

@@ -140,8 +140,14 @@ def figures(supply, windows):
     # POWER
     # A reference that sinks current counts as zero, because that current was drawn
     # from vdd and is already counted there.
-    out.append(("power_uw", sum(volts * max(microamps, 0.0) for volts, microamps in supply.values())))
+    out.append(("analog_power_uw", sum(volts * max(microamps, 0.0) for volts, microamps in supply.values())))
     return out
+
+
+def with_logic_power(results, logic_uw):
+    """The channel's power with the SAR control's gates, beside its two parts."""
+    analog_uw = dict(results)["analog_power_uw"]
+    return results + [("logic_power_uw", logic_uw), ("power_uw", analog_uw + logic_uw)]
 
 
 def main(argv):

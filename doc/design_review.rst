@@ -7,9 +7,9 @@ plan. S1 to S6 come from a second reading of the plan and the specification. R13
 and the reopened R6 come from a review of the channel's netlists, records and waveforms,
 D1 to D4 from a review of the plan's second stage, and D5 from a review of its third
 stage. R17 to R23 come from a release review of the built channel, F1 to F5 from a review
-of the plan's fourth stage, and R24 to R26 from a review of the release run. The last
-column names the test or run that covers each fault, and says where that run is not made
-yet. Records outside CI are in ``doc/records-*.md``.
+of the plan's fourth stage, R24 to R26 from a review of the release run, and P1 from a
+review of the power row. The last column names the test or run that covers each fault, and
+says where that run is not made yet. Records outside CI are in ``doc/records-*.md``.
 
 .. list-table::
    :header-rows: 1
@@ -357,3 +357,9 @@ yet. Records outside CI are in ``doc/records-*.md``.
      - major
      - Not built yet: the converter is not drawn.
      - The drawing's own configuration, when it lands.
+   * - P1
+     - The power row omitted the SAR control's routed gates, 225 uW at tt.
+     - major
+     - Clock gating, a Johnson counter and a buf_1 tree give 133 uW. The row, at 458 uW, is
+       listed.
+     - channel power_uw at tt in CI.

@@ -36,7 +36,8 @@ def split_row(line):
 
 # BENCHES ON THE EXTRACTED CORE
 # A configuration whose zardi_core cell has a layout runs the extracted core in every deck
-# that instantiates it, directly or through zardi_afe.
+# that instantiates it, directly or through zardi_afe, and in every command bench whose
+# netlist holds it.
 
 CORE_NAMES = ("zardi_core", "zardi_afe")
 INCLUDE = re.compile(r'^\.include\s+"\$ROOT/([^"]+)"', re.M)
@@ -81,13 +82,19 @@ def uses_core(text):
     return any(re.search(rf"\b{name}\b", line) for line in lines for name in CORE_NAMES)
 
 
+def command_cells(bench):
+    cells = bench.get("cell", [])
+    return [cells] if isinstance(cells, str) else cells
+
+
 def extracted_rows(config_path):
     config = load_config(config_path)
     root = Path(config_path).parent.parent
     if not any(cell.get("name") == "zardi_core" and "layout" in cell for cell in config["cell"]):
         return set()
     on_core = {bench["name"] for bench in config["bench"]
-               if "deck" in bench and uses_core(deck_text(root, bench["deck"]))}
+               if ("deck" in bench and uses_core(deck_text(root, bench["deck"])))
+               or ("command" in bench and "zardi_core" in command_cells(bench))}
     return {spec["about"] for spec in config["spec"]
             if spec["figure"].split(".")[0] in on_core and "about" in spec}
 

@@ -4,7 +4,7 @@ export PLATFORM        = ihp-sg13g2
 
 FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 
-export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/zardi_sar.sv)
+export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/zardi_sar.sv) $(FLOW_DIR)zardi_clock_gate.v
 export SDC_FILE      = $(FLOW_DIR)zardi_sar.sdc
 
 export NUM_CORES = 2
@@ -21,9 +21,11 @@ export PLACE_DENSITY    = 0.6
 export MAKE_TRACKS      = $(FLOW_DIR)make_tracks.tcl
 
 # CLOCK TREE
-# The kit's fanout limit of 8 holds on the clock nets too.
-export CTS_CLUSTER_SIZE  = 8
-export CTS_BUF_DISTANCE  = 100
+# The kit's fanout limit of 8 holds on the clock nets too. The tree's buffers switch on
+# every edge, so it is built from the smallest buffer without dummy loads, which the
+# block is small enough to allow with no slew, load or fanout violation.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+  -distance_between_buffers 100 -buf_list sg13g2_buf_1 -dont_use_dummy_load
 export HOLD_SLACK_MARGIN = 0.1
 
 # ROUTING

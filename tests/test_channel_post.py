@@ -65,14 +65,15 @@ def test_known_answer():
     assert result["delay_smp_to_rsti_ps"] == pytest.approx(149)
     assert result["delay_smp_to_ref_ps"] == pytest.approx(190)
     assert result["delay_rsti_to_hold_ps"] == pytest.approx(171)
-    assert result["power_uw"] == pytest.approx(1.2 * 150 + 0.8 * 10 + 0.6 * 2.5, abs=1e-9)
+    assert result["analog_power_uw"] == pytest.approx(1.2 * 150 + 0.8 * 10 + 0.6 * 2.5, abs=1e-9)
 
 
 def test_main_prints_each_figure_once(capsys):
     assert channel_post.main(["channel_post.py", str(CASE)]) == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
     assert len(names) == len(set(names))
-    assert {"code_err_lsb", "inl_lsb", "power_uw", "code_lvl1", "held_lvl8_mv"} <= set(names)
+    assert {"code_err_lsb", "inl_lsb", "analog_power_uw", "code_lvl1", "held_lvl8_mv"} <= set(names)
+    assert "power_uw" not in names
 
 
 # FACTOR OF TWO AND SIGN
@@ -98,7 +99,7 @@ def test_current_sign_swapped_fails(tmp_path, capsys):
 def test_sinking_reference_counts_zero(vrefn_ua, vcm_ua):
     text = known_text().replace("vrefn 0.4 -5.0 vcm 0.6 2.5", f"vrefn 0.4 {vrefn_ua} vcm 0.6 {vcm_ua}")
     expected = 1.2 * 150 + 0.8 * 10 + 0.4 * max(vrefn_ua, 0) + 0.6 * max(vcm_ua, 0)
-    assert run(text)["power_uw"] == pytest.approx(expected)
+    assert run(text)["analog_power_uw"] == pytest.approx(expected)
 
 
 def test_rejoin_peak_is_the_full_scale_window():

@@ -81,14 +81,18 @@ def project(tmp_path, layout=True):
         'include = "signoff/top.limits.toml"\n' + cell +
         '[[bench]]\nname = "channel"\ndeck = "benches/onchannel.sp"\n'
         '[[bench]]\nname = "comp"\ndeck = "benches/oncomp.sp"\n'
-        '[[spec]]\nname = "offset"\nfigure = "comp.offset"\nmax = 1\nabout = "Comparator row (transistors)"\n')
+        '[[spec]]\nname = "offset"\nfigure = "comp.offset"\nmax = 1\nabout = "Comparator row (transistors)"\n'
+        '[[bench]]\nname = "sweep"\ncommand = "run"\ncell = ["zardi_bias", "zardi_core"]\n'
+        '[[spec]]\nname = "power"\nfigure = "sweep.power"\nmax = 1\nabout = "Sweep row (transistors)"\n'
+        '[[bench]]\nname = "dnl"\ncommand = "run"\ncell = "zardi_dac"\n'
+        '[[spec]]\nname = "dnl"\nfigure = "dnl.dnl"\nmax = 1\nabout = "DNL row (transistors)"\n')
     return tmp_path / "signoff" / "top.toml"
 
 
 @pytest.mark.parametrize("layout", [True, False])
 def test_rows_through_the_core_are_extracted(tmp_path, layout):
     rows = results_table.extracted_rows(project(tmp_path, layout))
-    assert rows == ({"Channel row (transistors)"} if layout else set())
+    assert rows == ({"Channel row (transistors)", "Sweep row (transistors)"} if layout else set())
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -35,7 +35,8 @@ procedure.
 ## Timing
 
 The clock is 100 MHz, with rising edges at 0, 10, ... 90 ns of the bit period. The
-window runs from 0 to 50 ns. At 50 ns the Gm cell's inputs are shorted, which stops the
+window runs from the release of the input short, a driver delay after the 0 ns edge, to
+its closing, a driver delay after the 50 ns edge. Shorting the Gm cell's inputs stops the
 integration, and the top plates open at 55 ns on a held output.
 
 | Time (ns) | Edge | Action |
@@ -114,9 +115,14 @@ found no operating point at ff_hot, which the deck's shunt of 10 Gohm has since 
 (`doc/design_notes.md`, Whole run). After the fix, `signoff sim signoff/zardi.toml noise
 --corner CORNER` gives dr of 52.46, 52.91 and 51.78 dB at tt, ss_cold and ff_hot (model).
 
-Power at tt is 325.2 uW (extracted core, the CI run of the table above) against the row's
-350 uW, a margin of 24.8 uW, after the Gm branch current was restored to 75 uA and the
-bias gained its replica branches (306.1 uW before). The project row branch_current holds
+Power at tt is 458.5 uW against the row's 350 uW (the CI run of the table above): 325.2 uW
+of the analog blocks from vdd and the references, ibias included, with the extracted core,
+and 133.3 uW of the SAR control. The channel bench simulates the control's routed netlist
+on transistors, with its wiring capacitance, beside the channel deck. Clock gating, a code
+register loaded once a bit period, a Johnson phase counter and a clock tree of the
+smallest buffer brought the logic from 225.3 uW, and the rest would be a third of the
+analog power, so the row is missed and listed in `signoff/pending` (`doc/design_notes.md`,
+Channel power with the SAR control). The project row branch_current holds
 each Gm branch within 3 % of 7.5 times ibias at every corner. The held_offset row is met
 on its core bench, but the whole channel's zero window reads more (`doc/records-core.md`),
 which `signoff/pending` lists. The release record, with every row's margin, is
@@ -144,15 +150,17 @@ Two commands do the set-up and the work on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the SAR control from source and runs the eight-level sweep on transistors at the typical corner, printing each code beside its held voltage |
+| `make` | builds the SAR control from source, takes it through the flow, and runs the eight-level sweep on transistors at the typical corner, printing each code beside its held voltage and the channel's power with the routed control |
 | `make test` | the project's tests (pytest) and `signoff run` on each configuration in `signoff/`, all three side by side, each printing its output when it ends |
-| `make flow` | takes the SAR control through the kit's stock OpenROAD flow into `build/flow` and prints its routing violations, worst setup and hold slack at the slow and fast corners and the derate (`flow/README.md`) |
+| `make flow` | takes the SAR control through the kit's stock OpenROAD flow into `build/flow`, when a source has changed, and prints its routing violations, worst setup and hold slack at the slow and fast corners and the derate (`flow/README.md`) |
+| `make gates` | writes the routed SAR control as SPICE with its wiring capacitance, `build/flow/zardi_sar_gates.spice`, which the channel bench simulates for the logic's power (`make test` builds it first) |
 | `make layout` | draws the core, `build/layout/zardi_core.gds`, from `layout/zardi_core.py` (`make test` builds it first) |
 | `make layout-png` | renders that layout to `doc/zardi_core_layout.png` |
 | `make plots` | draws the datasheet's curves from the run folders of the last `make test` |
 | `make channel-range` | a record outside CI: the sweep at the typical corner followed by windows at 1.5 and 2.5 times full scale and at zero, where the codes must clamp at 255 above the span and read 0 at zero, without wrapping |
 | `make channel-phase` | the sweep at the typical corner with the pulse train moved by half a pulse period, so every window ends in the middle of a pulse (CI runs it at every corner) |
 | `make channel-skew` | a record outside CI: the sweep at ss_cold and ff_hot with the top-plate control 30 ps late and 30 ps early against the other switch controls |
+| `make sar-power` | a record outside CI: the routed SAR control's power on transistors at tt with the decisions flipping every cycle, held low and held high (`doc/records-logic.md`) |
 | `make channel-zero` | a record outside CI: the whole channel's first two windows at zero input over 30 fixed-seed mismatch samples at tt, beside the held_offset row's core bench (`doc/records-core.md`) |
 | `make channel-edge` | a record outside CI: the sweep at ss_cold scaled so that one level holds 0.3 LSB above a code edge |
 | `make model-transfer` | a record outside CI: the model fitted at tt, ss_cold and ff_hot from its block runs, and its transfer over all 256 codes (`doc/records-model.md`) |
@@ -174,10 +182,10 @@ failing item is on the pending list.
 | Folder | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block, `gen_dac.py` with the DAC array it writes |
-| `rtl/` | `zardi_sar.sv`, the SAR control |
-| `flow/` | the SAR control's config, constraints and run script for the stock OpenROAD flow, and its report reader |
+| `rtl/` | `zardi_sar.sv`, the SAR control, and `zardi_clock_gate.sv`, the behaviour of its clock gates |
+| `flow/` | the SAR control's config, constraints and run script for the stock OpenROAD flow, the kit's clock gate for synthesis, the report reader, and `gates_spice.py`, which writes the routed netlist as SPICE |
 | `model/` | the channel's error model (`zardi_model.py`), the converter and noise models, and `characterise.py`, which fits the model from block runs and compares it with the transistors |
-| `benches/` | ngspice decks, their post scripts and the logic testbenches |
+| `benches/` | ngspice decks, their post and run scripts, and the logic testbenches |
 | `layout/` | `zardi_core.py`, the klayout.db script of the drawn core, and `render.py` for its picture |
 | `signoff/` | `zardi.toml`, `zardi_core.toml` (the drawn core alone), the locked limits and `pending` |
 | `tests/` | pytest for the measurement scripts, with inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

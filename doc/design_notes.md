@@ -294,7 +294,9 @@ top-plate attenuation that the dac bench measures (dac_gain_pct, 86.3 % at tt).
 The SAR control (`rtl/zardi_sar.sv`) runs inside ngspice as a d_cosim instance on Icarus
 in the channel bench (`benches/channel.sp`). It reads the comparator through an
 adc_bridge and drives the logic-level inputs of zardi_drv through dac_bridges and 1 kohm,
-which stands for the output resistance of the logic's drivers. These notes keep the
+which stands for the output resistance of the logic's drivers. Beside the deck, the
+bench's script (`benches/channel_run.py`) simulates the routed SAR control on transistors
+(`benches/sar_power.sp`) and adds its supply power to the channel's. These notes keep the
 failures met while bringing the bench up, each with its cause and fix.
 
 ### Operating point with the logic in Icarus
@@ -357,6 +359,57 @@ failures met while bringing the bench up, each with its cause and fix.
   one Icarus time step only, which was 1 ps.
 - Fix: the clock's first rising edge is now at 10 ns, and zardi_sar's time precision is
   10 ps. A 30 ns run and the full channel run show no such message.
+
+### Channel power with the SAR control
+
+- Symptom: the power row read 325.2 uW at tt against 350 uW, but the SAR control ran in
+  Icarus and drew nothing. Its routed netlist on transistors draws 225.3 uW more, so the
+  channel with its control needs about 550 uW.
+- Cause: every flop of zardi_sar was clocked on every edge of its polarity, whether its
+  value could change or not, so code took ten clocks a bit period to load once, and each
+  falling-edge flop had a clock inverter of its own. The stock clock tree then drove the
+  31 flops through sg13g2_buf_4 buffers and dummy loads on every edge.
+- Fix: the power bench (`benches/sar_power.sp`) runs the routed netlist with its wiring
+  capacitance (`make gates`, `flow/README.md`) from the channel's clock and reset, loaded
+  by zardi_drv and 10 fF on each code output, with the decisions flipping on every clock
+  cycle. The deck also checks that the first window converts to the code its decisions
+  give. The channel bench adds this power to the analog one in each nominal run.
+- Fix: the registers sit in seven clock-gated groups, each clocked only on the edges
+  where one of its flops can change, through the kit's sg13g2_lgcp_1: code once a bit
+  period, b in two halves of four, and the switch-control flops in four groups of two to
+  four. A Johnson counter holds the phase, so the decoding no longer glitches. The flow
+  builds its clock tree from sg13g2_buf_1 without dummy loads. sar_tb, sar_reset and the
+  flow's timing hold, and the new RTL gives the same outputs as the old one on every half
+  clock over 200 random resets with random decisions (an Icarus comparison of the two).
+
+The attempts, with the logic's power from `benches/sar_power.sp` at tt on the routed
+netlist of each (reltol 1e-3, which reads 1.5 % high against 1e-4):
+
+| Attempt | Change | Logic (uW) | Channel (uW) |
+|---|---|---|---|
+| 0 | as released | 225.3 | 550.5 |
+| 1 | seven clock-gated groups, code loaded once a bit period, Johnson phase counter | 153.9 | 479.1 |
+| 2 | as 1, with the clock tree of sg13g2_buf_1 and no dummy loads | 133.3 | 458.5 |
+| 3 | as 2, with every bias current 10 % lower (xmref 17.8 um in place of 16 um) | 133.3 | 421.9 |
+
+Attempt 3 was a channel run at tt on a working copy that was not kept. The analog power
+fell by 36.6 uW to 288.6 uW, because every sink of the bias and the Gm tails share the
+reference line, but the 8/8 level fell from code 188 to 178, under the full_scale row's
+182. Leaving out the port buffers of the flow (DONT_BUFFER_PORTS) moved the logic by
+under 1 uW and was not kept. The channel at tt draws 325.2 uW in its analog blocks with
+the comparator, the drivers and the DAC, of which the Gm branches take 178.7 uW and the
+other static branches 94.2 uW (bias_op, core in reset).
+
+With the logic at 133.3 uW the analog blocks would have to give 108.5 uW, a third of
+their power. The Gm branch current is set by gm1 for full scale and by its overdrive for
+the 1 % linearity at 60 mV peaks, which already misses at the bcs crossings. Attempt 3
+shows that gm1 follows the bias current about as its square root, so a third less current
+needs about a fifth less capacitance a side. The DAC's 0.57 pF a side is 256
+minimum-area units, so C_int would take the whole cut, which lifts the 8/8 peak before
+the rejoin towards the 400 mV swing at the cold bcs crossings (rejoin_peak, R18). The
+logic itself keeps five phase flops, seven clock gates and the clock tree switching on
+every edge. The power row therefore stays missed at 458.5 uW, as listed in
+`signoff/pending`.
 
 ## Full scale, offsets, start-up and the drawn core
 

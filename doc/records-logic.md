@@ -93,3 +93,39 @@ run took 5 min 22 s (blocks of commit 3e33ab8).
 
 Neither end wraps. Because Gm/C is low at tt, 1.5 x full scale stays inside the span, so
 the 2.5 x window was added to drive the held voltage past 400 mV and show the clamp at 255.
+
+## SAR control power on transistors
+
+Commands, from the project root after `make gates`:
+
+    signoff sim benches/records.toml sar_power --corner tt
+
+The deck `benches/sar_power.sp` runs the netlist that the stock flow routes (`make gates`
+writes it with the routed wiring capacitance) from the channel's clock and reset, loaded
+by zardi_drv on a supply of its own and 10 fF on each code output. The power is the
+average over the bit period from 157.5 to 257.5 ns, and the deck checks the code of the
+first window. The record runs the deck with the decisions flipping on every clock cycle,
+which is the deck the channel bench runs, and with cmp held low and held high.
+
+| Decisions | Code of the first window | Logic power at tt (uW) |
+|---|---|---|
+| flipping every cycle | 85 | 133.3 |
+| held low | 255 | 122.38 |
+| held high | 0 | 122.19 |
+
+The decisions move the power by 11 uW, and the channel bench takes the highest. The same
+deck at reltol 1e-4 in place of its 1e-3 gives 131.32 uW, 1.5 % lower, in 608 s against
+270 s of analysis.
+
+The same deck on the routed netlist of each design step, at tt (`doc/design_notes.md`,
+Channel power with the SAR control):
+
+| Design | Clock tree | Logic power (uW) |
+|---|---|---|
+| every flop clocked on every edge, binary phase counter (as released) | stock, sg13g2_buf_4 and dummy loads | 225.3 |
+| seven clock-gated groups, code loaded once a bit period, Johnson phase counter | stock | 153.9 |
+| the same | sg13g2_buf_1, no dummy loads | 133.3 |
+
+The first row is the RTL and flow configuration of commit db31910, and the second the
+present RTL with that commit's clock tree settings. Both were taken through the stock flow
+in a folder outside the repository and through `flow/gates_spice.py` into the same deck.

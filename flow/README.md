@@ -2,13 +2,16 @@
 
 We take `rtl/zardi_sar.sv` from RTL to a routed block with the kit's own
 OpenROAD-flow-scripts (ORFS) under `$FLOW_HOME`, platform ihp-sg13g2, without copying any
-of it. The design config is `config.mk`, the constraints are `zardi_sar.sdc`, and
+of it. Synthesis reads `zardi_clock_gate.v` in place of the behavioural clock gate of
+`rtl/zardi_clock_gate.sv`, so each of the seven clock gates becomes the kit's integrated
+clock gate, sg13g2_lgcp_1. The design config is `config.mk`, the constraints are `zardi_sar.sdc`, and
 `run_flow.sh` runs the whole flow in a fresh WORK_HOME and prints the figures that
 `flow_report.py` reads from the flow's own logs and reports.
 
 ```
 flow/run_flow.sh [WORK_HOME]      # default build/flow, emptied first
-make flow                         # the same into build/flow
+make flow                         # the same into build/flow, when a source has changed
+make gates                        # the routed netlist as SPICE, for the power bench
 ```
 
 The full make output goes to `WORK_HOME/flow.log`, and ORFS keeps its results, logs and
@@ -39,8 +42,12 @@ zardi_drv's buffers.
   maps against the typical library.
 - `HOLD_SLACK_MARGIN = 0.1`. The flow repairs hold to 0.1 ns, so the last slack holds up
   against small differences between the flow's timing and a one-corner analysis.
-- `CTS_CLUSTER_SIZE = 8` and `CTS_BUF_DISTANCE = 100`. The kit's Liberty limits fanout to
-  8, and that limit binds the clock tree too.
+- `CTS_ARGS` with a sink cluster size of 8, 100 um between buffers, sg13g2_buf_1 as the
+  only clock buffer and no dummy loads. The kit's Liberty limits fanout to 8, and that
+  limit binds the clock tree too. The tree's buffers switch on every edge: with the stock
+  sg13g2_buf_4 and dummy loads the routed logic drew 153.9 uW at tt, and with
+  sg13g2_buf_1 133.3 uW (`benches/sar_power.sp`, `doc/records-logic.md`), with no slew,
+  load or fanout violation either way.
 - `MAKE_TRACKS = make_tracks.tcl`. The platform's tracks miss the cell grid, so Metal1 to
   Metal5 get pitches of 0.48 um in x and 0.42 um in y.
 - `FASTROUTE_TCL = fastroute.tcl`. The layer adjustment is raised from the platform's
@@ -53,6 +60,17 @@ zardi_drv's buffers.
   worst path over all corners. The hook writes `6_corners.rpt` in the same final session
   (routed, with the extracted SPEF and propagated clocks), with the worst setup and hold
   path of each path group at each corner.
+
+## Netlist on transistors
+
+`make gates` reads the routed `6_final.v` into Yosys and `gates_spice.py` writes it as
+`build/flow/zardi_sar_gates.spice`: one instance of the kit's SPICE subcircuit per cell,
+with the pins in the order of the kit's netlist, and the routed wiring capacitance of
+each net from `6_final.spef` as a capacitor to vss. The ports follow `rtl/zardi_sar.sv`,
+buses from their highest bit. The script stops on a cell or pin that the kit's netlist
+lacks, a net joining two pins without wiring capacitance, a SPEF net that the netlist
+lacks, or ports other than the RTL's. The channel bench simulates this netlist for the
+logic's share of the power row (`benches/sar_power.sp`).
 
 ## Figures
 
@@ -69,23 +87,24 @@ file, a corner or a section is missing or a line can't be read.
 Every path in a corner section must name that corner and the section's path type, and a
 slack must agree with its MET or VIOLATED verdict.
 
-Results of `signoff sim signoff/zardi.toml sar_flow --out build/flowcheck` (the routed
-block, with parasitics extracted by the flow):
+Results of `make flow` on the present RTL and configuration (the routed block, with
+parasitics extracted by the flow):
 
 | Corner | Setup slack (ns) | Hold slack (ns) |
 |---|---|---|
-| slow | 1.491 | 0.285 |
-| fast | 2.061 | 0.124 |
+| slow | 1.234 | 0.342 |
+| fast | 1.931 | 0.101 |
 
 | Figure | Value |
 |---|---|
 | route_violations | 0 |
-| setup_slack_ns | 1.491 (rst_n recovery at the slow corner) |
-| hold_slack_ns | 0.124 (code[1] at the fast corner) |
+| setup_slack_ns | 1.234 (rst_n recovery at b[2] at the slow corner) |
+| hold_slack_ns | 0.101 (smp_rise at the fast corner) |
 | derate_pct | 5 |
 
-The block has 222 cells (31 flip-flops, 23 clock inverters, 14 clock buffers and 37
-repair buffers) in 8535 um2 of core, and the whole flow takes about 80 s.
+The block has 175 cells (32 flip-flops, 7 clock gates, 13 clock buffers, 13 hold buffers
+and 35 port and repair buffers) in 7845 um2 of core, and the whole flow takes about a
+minute.
 
 ## Not run
 
@@ -97,5 +116,6 @@ repair buffers) in 8535 um2 of core, and the whole flow takes about 80 s.
   density rule (AFil, GFil, M1 to M5 and TM1, TM2 density and their fill rules), because
   the block has no fill. It is not part of the bench, because density is judged on the
   whole chip after fill.
-- There is no gate-level simulation of the routed netlist. The RTL is checked by sar_tb
-  and sar_reset.
+- There is no gate-level logic simulation of the routed netlist. The RTL is checked by
+  sar_tb and sar_reset, and the routed netlist converts one window correctly on
+  transistors in the power deck below, which checks nothing else of its function.
