@@ -68,14 +68,14 @@ ramp.
 
 <!-- results table: written by doc/results_table.py -->
 
-Figures from `signoff run signoff/zardi.toml in .ci/run on a clean clone, 2026-12-26, commit 9c5b097`. Source says whether a figure comes from the schematic (transistors with estimated wiring), the extracted core with the other blocks as schematics, the model or a logic simulation. Status is copied from signoff's table, which says 'on the schematic' for every simulated row of a configuration whose top cell is not drawn, also where the benches ran the extracted core.
+Figures from `signoff run signoff/zardi.toml in .ci/run on a clean clone, 2026-12-26, commit 8629148`. Source says whether a figure comes from the schematic (transistors with estimated wiring), the extracted core with the other blocks as schematics, the model or a logic simulation. Status is copied from signoff's table, which says 'on the schematic' for every simulated row of a configuration whose top cell is not drawn, also where the benches ran the extracted core.
 
 | Row | Limit | Worst | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|
 | Droop at full-scale DC input, isolated 50 ns window, DAC connected throughout, against the line of the first 5 ns (transistors) | at most 2 | 0.64182 | % | tt | extracted core | met on the schematic |
 | Droop, stretch target (transistors) | at most 0.5 | 0.64182 | % | tt | extracted core | missed on the schematic (stretch) |
 | Gm cell differential DC gain, loaded by the integration and DAC capacitance (transistors) | at least 55 | 78.669 | dB | ff_hot | extracted core | met on the schematic |
-| Largest differential output, reached from zero with both outputs symmetric about the output common mode, up to which the Gm cell's gain stays at least 55 dB; 1.08 V slow and cold is the tightest case (transistors) | at least 400 | 475 | mV | ss_cold | extracted core | met on the schematic |
+| Largest differential output, reached from zero with both outputs symmetric about the output common mode, up to which the Gm cell's gain stays at least 55 dB (transistors) | at least 400 | 475 | mV | ss_cold | extracted core | met on the schematic |
 | CMFB loop phase margin (transistors) | at least 50 | 57.169 | deg | ff_hot | extracted core | met on the schematic |
 | Phase margin of each auxiliary (cascode-boost) loop (transistors) | at least 45 | 51.678 | deg | ss_cold | extracted core | met on the schematic |
 | Start-up: output common-mode error from its reference at the end of the first window with zero input, after a 1 us ramp of supply and bias with the reset held (transistors) | at most 20 | 14.896 | mV | ss_cold | extracted core | met on the schematic |
@@ -84,17 +84,17 @@ Figures from `signoff run signoff/zardi.toml in .ci/run on a clean clone, 2026-1
 | Channel INL over the eight-level sweep, endpoint fit, typical (whole channel, transistors) | at most 2 | 0.57143 | LSB | tt | extracted core | met on the schematic |
 | Channel INL over the eight-level sweep, endpoint fit, every corner (whole channel, transistors) | at most 3 | 0.85714 | LSB | ff_hot | extracted core | met on the schematic |
 | Channel INL over the eight-level sweep, fixed-seed mismatch samples at typical (whole channel, transistors) | at most 3 | 0.85714 | LSB | tt sample 3 | extracted core | met on the schematic |
-| Channel power from the supply and the DAC references at typical (whole channel, transistors) | at most 350 | 325.16 | uW | tt | extracted core | met on the schematic |
+| Channel power at typical from the supply, the DAC references and the SAR control, ibias included; the SAR control's own gates count (whole channel, transistors) | at most 350 | 458.46 | uW | tt | extracted core | missed on the schematic |
 | Largest difference between the model's held codes and the transistors' over the eight-level sweep (model against transistors) | at most 1 | 1 | LSB | tt | model | met on the schematic |
 | ADC DNL over all codes, worst over fixed-seed mismatch runs (model, DAC and comparator parameters from block runs) | at most 0.7 | 0.1922 | LSB | tt sample 7 | model | met on the schematic |
-| Dynamic range: 300 mV over .noise-estimated plus quantization noise (model) | at least 45 |  | dB |  | - | not measured |
-| Dynamic range, stretch target (model) | at least 48 |  | dB |  | - | not measured (stretch) |
+| Dynamic range: 300 mV over .noise-estimated plus quantization noise (model) | at least 45 | 51.78 | dB | ff_hot | model | met on the schematic |
+| Dynamic range, stretch target (model) | at least 48 | 51.78 | dB | ff_hot | model | met on the schematic (stretch) |
 | Self-checking SAR control bench around the converter model: failures | at most 0 | 0 |  | tt | logic | met |
 | Self-checking SAR control bench: codes checked | at least 256 | 266 |  | tt | logic | met |
 | Icarus reset test: unknown outputs after reset | at most 0 | 0 |  | tt | logic | met |
 | SAR control through the kit's stock OpenROAD flow: routing violations | at most 0 | 0 |  | tt | logic | met |
-| SAR control: worst setup slack at the slow and fast corners, 5% derate | at least 0 | 1.491 | ns | tt | logic | met |
-| SAR control: worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.124 | ns | tt | logic | met |
+| SAR control: worst setup slack at the slow and fast corners, 5% derate | at least 0 | 1.234 | ns | tt | logic | met |
+| SAR control: worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.101 | ns | tt | logic | met |
 | SAR control: on-chip-variation derate that the flow's timing used | at least 5 | 5 | % | tt | logic | met |
 | Code of the 8/8 level, at most 254 - 15 so that 15 LSB of offset cannot clip it (whole channel, transistors) | at most 239 | 195 |  | ff_hot | extracted core | met on the schematic |
 | Code of the 1/8 level, at least 1 + 15 so that 15 LSB of offset cannot clip it (whole channel, transistors) | at least 16 | 23 |  | tt | extracted core | met on the schematic |
@@ -110,11 +110,6 @@ Figures from `signoff run signoff/zardi.toml in .ci/run on a clean clone, 2026-1
 
 <!-- end of results table -->
 
-The dynamic-range rows were not measured in that run: the noise bench's top-plate deck
-found no operating point at ff_hot, which the deck's shunt of 10 Gohm has since mended
-(`doc/design_notes.md`, Whole run). After the fix, `signoff sim signoff/zardi.toml noise
---corner CORNER` gives dr of 52.46, 52.91 and 51.78 dB at tt, ss_cold and ff_hot (model).
-
 Power at tt is 458.5 uW against the row's 350 uW (the CI run of the table above): 325.2 uW
 of the analog blocks from vdd and the references, ibias included, with the extracted core,
 and 133.3 uW of the SAR control. The channel bench simulates the control's routed netlist
@@ -122,11 +117,13 @@ on transistors, with its wiring capacitance, beside the channel deck. Clock gati
 register loaded once a bit period, a Johnson phase counter and a clock tree of the
 smallest buffer brought the logic from 225.3 uW, and the rest would be a third of the
 analog power, so the row is missed and listed in `signoff/pending` (`doc/design_notes.md`,
-Channel power with the SAR control). The project row branch_current holds
-each Gm branch within 3 % of 7.5 times ibias at every corner. The held_offset row is met
-on its core bench, but the whole channel's zero window reads more (`doc/records-core.md`),
-which `signoff/pending` lists. The release record, with every row's margin, is
-`doc/release.md`, and the CI time is in `doc/ci-time.md`.
+Channel power with the SAR control).
+
+The project row branch_current holds each Gm branch within 3 % of 7.5 times ibias at
+every corner. The held_offset row is met on its core bench, but the whole channel's zero
+window reads more (`doc/records-core.md`), which `signoff/pending` lists. The release
+record, with every row's margin, is `doc/release.md`, and the CI time is in
+`doc/ci-time.md`.
 
 The core (Gm cell, aux amplifiers, CMFB, C_int and reset gate) is drawn in
 `layout/zardi_core.py`, and every bench that uses it runs its extracted netlist, with the

@@ -7,9 +7,11 @@ machine with 8 cores:
 git clone REPOSITORY zardi-ci && cd zardi-ci && HOME=$(mktemp -d) bash .ci/run
 ```
 
-`make test` starts pytest and the two sign-off runs side by side, so the wall time is that
-of `signoff run signoff/zardi.toml`. The budget is 25 minutes before the converter is
-drawn, and the aim of the specification is 30.
+`make test` first builds the SAR control for Icarus, the core's layout, and the SAR
+control through the stock flow with its routed netlist as SPICE (about 1.5 minutes), then
+starts pytest and the two sign-off runs side by side, so the wall time is that of the
+builds and of `signoff run signoff/zardi.toml`. The budget is 25 minutes before the
+converter is drawn, and the aim of the specification is 30.
 
 ## Runs on 2026-12-25 and 2026-12-26
 
@@ -17,14 +19,36 @@ drawn, and the aim of the specification is 30.
 |---|---|---|---|---|---|---|---|
 | 1 | 1159ad9 | 2014 s (33 min 34 s) | 250 passed, 117 s | 1909 s | 87 s | SIGNOFF PASS, 2 min | failed: sar_flow and one noise run (design notes, Whole run) |
 | 2 | 9c5b097 | 2410 s (40 min 10 s) | 250 passed, 108 s | 2286 s | 106 s | SIGNOFF PASS, 2 min | failed: one noise run at ff_hot (design notes, Whole run), mended after the run |
+| 3 | 8629148 | 2163 s (36 min 3 s) | 281 passed, 124 s | 2006 s | 66 s | SIGNOFF PASS, 2 min | green: zardi SIGNOFF OPEN, its one failing row (power) on the pending list |
 
-Both runs are over the budget of 25 minutes, and over the aim of 30. The same benches
+All three runs are over the budget of 25 minutes, and over the aim of 30. The same benches
 took 10 to 35 % longer in run 2 (the channel's longest run 13.7 against 12.2 minutes, the
 model's 16.6 against 12.0), with nothing else running on the machine, so the figures
-carry that much spread from one run to the next. Neither run was green, and the commit
-after run 2 (the noise deck's shunt) has not had a whole run of its own.
+carry that much spread from one run to the next. Run 3 is the first green one. Its
+channel runs at tt, ss_cold and ff_hot simulate the routed SAR control beside the deck on
+a second core for about 4.5 minutes, and the builds before the sign-off runs take about
+1.5 minutes more than before.
 
 ## Where the time goes
+
+Each bench's runs in the spec group of run 3, from the start and end times of its run
+folders, as below for run 1:
+
+| Bench | Runs | Longest run (min) | Sum of runs (min) | First start (min) | Last end (min) |
+|---|---|---|---|---|---|
+| channel | 8 | 13.9 | 106.0 | 0.6 | 15.7 |
+| converter_offset | 30 | 2.2 | 54.8 | 21.3 | 33.4 |
+| model | 3 | 12.1 | 35.7 | 14.1 | 26.4 |
+| channel_phase | 3 | 12.2 | 35.3 | 16.2 | 28.5 |
+| held_offset | 30 | 0.4 | 8.4 | 16.4 | 21.3 |
+| startup | 3 | 2.4 | 7.0 | 0.3 | 2.9 |
+| adc_dnl | 20 | 0.3 | 5.1 | 14.5 | 16.2 |
+| droop | 3 | 1.1 | 2.9 | 0.0 | 1.1 |
+| sar_flow | 1 | 1.5 | 1.5 | 16.2 | 17.8 |
+| boost_loop | 3 | 0.5 | 1.3 | 0.2 | 0.7 |
+| noise | 3 | 0.3 | 0.8 | 16.0 | 16.4 |
+| gm_ac, cmfb_loop | 6 | 0.3 | 1.3 | 0.0 | 0.4 |
+| sar_tb, sar_reset | 2 | 0.0 | 0.0 | 16.2 | 16.2 |
 
 Each bench's runs in the spec group of run 1, from the start and end times of its run
 folders (`build/signoff/zardi/spec/BENCH/RUN`, the command file and the last log). The
@@ -71,6 +95,6 @@ they set the end at 32 minutes.
 
 A channel sweep of 1.14 us takes 12 minutes on a loaded core, and CI needs fourteen of
 them in two waves, so the spec group cannot end before about 26 minutes as the benches
-stand. The converter_offset samples (57 core minutes) are the tail. The next steps are a
+stand. The converter_offset samples (55 core minutes in run 3) are the tail. The next steps are a
 shorter converter_offset deck (its lead-in before the first conversion is 105 ns of 488 ns)
 and a shorter channel sweep.

@@ -380,7 +380,8 @@ failures met while bringing the bench up, each with its cause and fix.
   four. A Johnson counter holds the phase, so the decoding no longer glitches. The flow
   builds its clock tree from sg13g2_buf_1 without dummy loads. sar_tb, sar_reset and the
   flow's timing hold, and the new RTL gives the same outputs as the old one on every half
-  clock over 200 random resets with random decisions (an Icarus comparison of the two).
+  clock over 200 random resets with random decisions (an Icarus comparison of the two,
+  run once and not kept).
 
 The attempts, with the logic's power from `benches/sar_power.sp` at tt on the routed
 netlist of each (reltol 1e-3, which reads 1.5 % high against 1e-4):
@@ -395,10 +396,10 @@ netlist of each (reltol 1e-3, which reads 1.5 % high against 1e-4):
 Attempt 3 was a channel run at tt on a working copy that was not kept. The analog power
 fell by 36.6 uW to 288.6 uW, because every sink of the bias and the Gm tails share the
 reference line, but the 8/8 level fell from code 188 to 178, under the full_scale row's
-182. Leaving out the port buffers of the flow (DONT_BUFFER_PORTS) moved the logic by
-under 1 uW and was not kept. The channel at tt draws 325.2 uW in its analog blocks with
-the comparator, the drivers and the DAC, of which the Gm branches take 178.7 uW and the
-other static branches 94.2 uW (bias_op, core in reset).
+182. The channel at tt draws 325.2 uW in its analog blocks with the comparator, the
+drivers and the DAC, of which the Gm branches take 178.7 uW and the other static branches
+94.2 uW (`signoff sim benches/records.toml bias_op --corner tt --schematic`, core in
+reset).
 
 With the logic at 133.3 uW the analog blocks would have to give 108.5 uW, a third of
 their power. The Gm branch current is set by gm1 for full scale and by its overdrive for

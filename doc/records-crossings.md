@@ -98,6 +98,9 @@ gm1_drop_pct still misses its 1 % budget at tt_bcs, ss_cold_bcs and tt_cold_bcs.
 signoff sim benches/crossings.toml channel --samples 0
 ```
 
+In these records power_uw is the power of the analog blocks alone, which the channel bench
+now prints as analog_power_uw beside a power_uw that counts the SAR control.
+
 | Corner | code_err_lsb | inl_lsb | Code of 8/8 | Code of 1/8 | tsel_err_lsb | rejoin_peak_mv | power_uw |
 |---|---|---|---|---|---|---|---|
 | tt | 0.9086 | 0.4286 | 188 | 23 | 0.5 | 319.9 | 303.4 |

@@ -9,6 +9,8 @@ Commands, from the project root after `make rtl` (CORNER is tt, ss_cold or ff_ho
 The whole channel is on transistors (schematics with estimated wiring) and the SAR
 control runs in Icarus. The held voltage is read when gb_top crosses mid-supply. The
 codes are the SAR's code outputs after valid. Blocks are those of commit 3e33ab8.
+power_uw in the tables of this record and the next is the power of the analog blocks
+alone, which the channel bench now prints as analog_power_uw.
 
 | Level (eighths of full scale) | tt held (mV) | tt code | ss_cold held (mV) | ss_cold code | ff_hot held (mV) | ff_hot code |
 |---|---|---|---|---|---|---|

@@ -8,21 +8,17 @@ git clone REPOSITORY zardi-ci && cd zardi-ci && HOME=$(mktemp -d) bash .ci/run
 ```
 
 `signoff run --release`, which lets no item stand open on `signoff/pending`, was not run
-this time. No row of `signoff/zardi.toml` is on the pending list, so CI's verdict is the
-one that the release bars would give, unless a design target under a key with no colon
-counts against a release.
+this time. The power row is missed and on the pending list, so no release can be cut
+from this run.
 
-zardi failed on one item: dr could not be judged, because the noise bench's top-plate deck
-found no operating point at ff_hot (32 of 33 items passed). The deck's shunt was changed
-from 1 Tohm to 10 Gohm after the run, and `signoff sim signoff/zardi.toml noise --corner
-CORNER` then gives 52.46, 52.91 and 51.78 dB at tt, ss_cold and ff_hot (model). The whole
-run was not made again on the commit with that change, so the next CI run is the first
-whole run of it.
+zardi ended SIGNOFF OPEN: 32 of its 33 spec items passed, and the one that failed, power
+at 458.5 uW against 350 uW, is on `signoff/pending` with its cause. Both planted faults
+were caught.
 
 | Configuration | Last line | Run |
 |---|---|---|
-| zardi_core | SIGNOFF PASS zardi_core: 6 passed; not applicable: lef, rebuilt, goals | run 2 of `ci-time.md` (commit 9c5b097) |
-| zardi | SIGNOFF FAIL zardi (not signed off): 2 passed; failed: spec | run 2 of `ci-time.md` (commit 9c5b097) |
+| zardi_core | SIGNOFF PASS zardi_core: 5 passed; not applicable: lock, lef, rebuilt, goals | run 3 of `ci-time.md` (commit 8629148) |
+| zardi | SIGNOFF OPEN zardi (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals | run 3 of `ci-time.md` (commit 8629148) |
 
 ## Rows of zardi
 
@@ -44,17 +40,17 @@ distance from the worst figure to the limit, in the row's unit.
 | inl_tt | at most 2 | 0.57143 | LSB | tt | 1.429 | met |
 | inl | at most 3 | 0.85714 | LSB | ff_hot | 2.143 | met |
 | inl_mismatch | at most 3 | 0.85714 | LSB | tt sample 3 | 2.143 | met |
-| power | at most 350 | 325.16 | uW | tt | 24.84 | met |
+| power | at most 350 | 458.46 | uW | tt | -108.5 | missed, listed |
 | model_agree | at most 1 | 1 | LSB | tt | 0 | met |
 | dnl | at most 0.7 | 0.1922 | LSB | tt sample 7 | 0.5078 | met |
-| dr | at least 45 |  | dB |  |  | not measured |
-| dr_stretch | at least 48 |  | dB |  |  | not measured (stretch) |
+| dr | at least 45 | 51.78 | dB | ff_hot | 6.78 | met |
+| dr_stretch | at least 48 | 51.78 | dB | ff_hot | 3.78 | met (stretch) |
 | sar_bench | at most 0 | 0 |  | tt | 0 | met |
 | sar_bench_cases | at least 256 | 266 |  | tt | 10 | met |
 | sar_reset | at most 0 | 0 |  | tt | 0 | met |
 | sar_route | at most 0 | 0 |  | tt | 0 | met |
-| sar_setup | at least 0 | 1.491 | ns | tt | 1.491 | met |
-| sar_hold | at least 0 | 0.124 | ns | tt | 0.124 | met |
+| sar_setup | at least 0 | 1.234 | ns | tt | 1.234 | met |
+| sar_hold | at least 0 | 0.101 | ns | tt | 0.101 | met |
 | sar_derate | at least 5 | 5 | % | tt | 0 | met |
 | range_top | at most 239 | 195 |  | ff_hot | 44 | met |
 | range_bottom | at least 16 | 23 |  | tt | 7 | met |
@@ -68,8 +64,8 @@ distance from the worst figure to the limit, in the row's unit.
 | converter_offset | at least -8, at most 8 | 6.0832 | LSB | tt, 3sigma of 30 samples | 1.917 | met |
 | branch_current | at least -3, at most 3 | -1.3659 | % | ss_cold | 1.634 | met |
 
-The stretch row droop_stretch is missed at tt (0.64 % against 0.5 %) and dr_stretch is
-not measured in that run (51.78 dB worst, ff_hot, model, from the runs after the fix). Stretch rows gate nothing.
+The stretch row droop_stretch is missed at tt (0.64 % against 0.5 %), and dr_stretch is
+met (51.78 dB worst, ff_hot, model). Stretch rows gate nothing.
 
 ## Rows of zardi_core
 
@@ -84,6 +80,9 @@ DRC and LVS pass, and both planted faults of the configuration are caught.
 
 ## What stands in the way of a release that means what it says
 
+- The power row is missed: the channel draws 325.2 uW in its analog blocks and 133.3 uW
+  in the SAR control as routed, 458.5 uW at tt against 350 uW (`design_notes.md`, Channel
+  power with the SAR control). It is listed in `signoff/pending`.
 - The held_offset row is met on its core bench (1.41 LSB of margin), but the whole
   channel's zero window reads 17.1 LSB at 3 sigma over the same seeds (R24,
   `records-core.md`), so the held offset is not met in the channel's own window. It is
