@@ -20,11 +20,13 @@ converter is drawn, and the aim of the specification is 30.
 | 1 | 1159ad9 | 2014 s (33 min 34 s) | 250 passed, 117 s | 1909 s | 87 s | SIGNOFF PASS, 2 min | failed: sar_flow and one noise run (design notes, Whole run) |
 | 2 | 9c5b097 | 2410 s (40 min 10 s) | 250 passed, 108 s | 2286 s | 106 s | SIGNOFF PASS, 2 min | failed: one noise run at ff_hot (design notes, Whole run), mended after the run |
 | 3 | 8629148 | 2163 s (36 min 3 s) | 281 passed, 124 s | 2006 s | 66 s | SIGNOFF PASS, 2 min | green: zardi SIGNOFF OPEN, its one failing row (power) on the pending list |
+| 4 | 3d9e6a6 | 1926 s (32 min 6 s) | 281 passed, 124 s | 1806 s | 58 s | SIGNOFF PASS, 2 min | green: zardi SIGNOFF OPEN as in run 3, with the same figures, the clone beside ../shared so that the lock was compared |
 
-All three runs are over the budget of 25 minutes, and over the aim of 30. The same benches
+All four runs are over the budget of 25 minutes, and over the aim of 30. The same benches
 took 10 to 35 % longer in run 2 (the channel's longest run 13.7 against 12.2 minutes, the
 model's 16.6 against 12.0), with nothing else running on the machine, so the figures
-carry that much spread from one run to the next. Run 3 is the first green one. Its
+carry that much spread from one run to the next, as runs 3 and 4 on the same benches
+show again (36 and 32 minutes). Run 3 is the first green one. Its
 channel runs at tt, ss_cold and ff_hot simulate the routed SAR control beside the deck on
 a second core for about 4.5 minutes, and the builds before the sign-off runs take about
 1.5 minutes more than before.

@@ -90,7 +90,8 @@ window.
 The analog figure comes from the whole channel on transistors with the extracted core.
 The SAR control's figure comes from its routed netlist on transistors with the routed
 wiring capacitance, clocked and loaded as in the channel, with the comparator's decisions
-flipping on every clock cycle (122 uW with them held). The power row's 350 uW is missed,
+flipping on every clock cycle (122 uW with them held, `make sar-power`,
+`doc/records-logic.md`). The power row's 350 uW is missed,
 as `signoff/pending` lists.
 
 ## Results

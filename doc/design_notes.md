@@ -360,6 +360,18 @@ failures met while bringing the bench up, each with its cause and fix.
 - Fix: the clock's first rising edge is now at 10 ns, and zardi_sar's time precision is
   10 ps. A 30 ns run and the full channel run show no such message.
 
+### Logic deck run from the channel's post script
+
+- Symptom: with the logic's power deck started from the channel bench's post script, the
+  run stopped with "Could not find include file .../header.spice", and no row of the
+  channel could be judged.
+- Cause: signoff puts the models at the top of a deck bench's own deck. The header file
+  that SIGNOFF_HEADER names is written only for a command bench.
+- Fix: the channel bench is a command bench (`benches/channel_run.py`). It writes the
+  channel deck under the run's header and netlist as the model bench does, runs it, and
+  runs the logic deck beside it. The figures are the same as the deck bench's (code_err
+  0.6808 LSB, analog power 325.16 uW at tt).
+
 ### Channel power with the SAR control
 
 - Symptom: the power row read 325.2 uW at tt against 350 uW, but the SAR control ran in

@@ -17,8 +17,8 @@ were caught.
 
 | Configuration | Last line | Run |
 |---|---|---|
-| zardi_core | SIGNOFF PASS zardi_core: 5 passed; not applicable: lock, lef, rebuilt, goals | run 3 of `ci-time.md` (commit 8629148) |
-| zardi | SIGNOFF OPEN zardi (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals | run 3 of `ci-time.md` (commit 8629148) |
+| zardi_core | SIGNOFF PASS zardi_core: 6 passed; not applicable: lef, rebuilt, goals | run 4 of `ci-time.md` (commit 3d9e6a6) |
+| zardi | SIGNOFF OPEN zardi (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals | run 4 of `ci-time.md` (commit 3d9e6a6), with the same figures as run 3, which the tables of the README and the datasheet name |
 
 ## Rows of zardi
 
